@@ -1,0 +1,45 @@
+# jelsa-sizer build
+
+PYTHON ?= python3
+ROOT := $(CURDIR)
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
+BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling
+
+.PHONY: all netlists layout test pytest check-guard-ring signoff clean
+
+all: netlists layout
+
+# Netlist the schematics and testbenches
+netlists: build/xschem/comparator.spice $(BENCHES:%=build/xschem/%.spice)
+
+build/xschem/comparator.spice: xschem/comparator.sch xschem/comparator.sym xschem/xschemrc sizing/comparator.json
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(ROOT)/build/xschem $(ROOT)/$<
+
+build/xschem/tb_%.spice: xschem/tb_%.sch xschem/comparator.sch xschem/comparator.sym xschem/xschemrc sizing/comparator.json
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && $(XSCHEM) --tcl 'set undo_type memory' -o $(ROOT)/build/xschem $(ROOT)/$<
+
+# Draw the layout
+layout: build/gds/comparator.gds
+
+build/gds/comparator.gds: layout/comparator.tcl layout/lib.tcl sizing/comparator.json build/xschem/comparator.spice
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
+	@echo "wrote $@"
+
+# Tests and sign-off
+test: all pytest check-guard-ring signoff
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+check-guard-ring: build/gds/comparator.gds
+	PYTHONPATH=src $(PYTHON) -m jelsa.guardring build/gds/comparator.gds --cell comparator
+
+signoff: all
+	signoff run signoff/adc_core.toml
+	signoff run signoff/csa.toml
+
+clean:
+	rm -rf build/xschem build/gds build/layout build/signoff build/extracted

@@ -1,0 +1,107 @@
+Design review
+=============
+
+This table lists every finding of the plan's design review (the document "Design review of the architecture") with its severity, the fix that the plan adopted and the test or run that covers it in this repository now. Only the comparator cell is built so far, so a finding whose part comes later reads "not built yet", followed by the check that the plan names for it.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 26 7 24 38
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix in the plan
+     - Coverage in this project
+   * - R1
+     - With the preamplifier on while the top plates track, the gate charge of the input pair depends nonlinearly on the differential input and is sampled with it. A 43 um pair on a 670 fF top plate gives a third harmonic near -65 dBc, which EF MES cannot shape.
+     - high
+     - The preamplifier tail is off during sampling. The input capacitance of the pair stays below 5 % of the top-plate capacitance.
+     - The comparator switches its preamplifier tail off while SAMPLE is high. MPTS opens the tail branch and MNTO clamps the common source (TAIL) to VSSA, which holds both pair devices off, and their gate charge then follows the input linearly. The bench comparator_sampling (xschem/tb_comparator_sampling.sch) drives a slow differential ramp of 1.1 V span at 1.25 V common mode, once with SAMPLE high and once with SAMPLE low. It prints the largest departure of the differential input charge from its straight-line fit (charge_error_held_fc, charge_error_on_fc) and the input capacitance per side (cin_held_ff, cin_on_ff). No limit row holds these figures. The other half, the frontend_hd3 stretch row on the extracted core, is not built yet.
+   * - R2
+     - The kit's Magic generator draws cap_mim_m3_1 no smaller than 2x2 um. A 1x1 um unit in the schematic meets a 2x2 um device in the layout, and LVS fails on every unit. The plan's loads and LSB mixed the two sizes.
+     - high
+     - C_u is 2x2 um (9.2 fF) unless units are drawn directly. Loads, LSB and kT/C are restated for 2x2 um.
+     - Not built yet. The plan covers it with signoff lvs on dac and a pytest case that the sizer never writes a unit the generator cannot draw.
+   * - R3
+     - The decision time was measured without the CLKC level shifter, which takes up to 3 ns at sf_cold. A 15 ns comparator then left 2 ns of the 20 ns window.
+     - medium
+     - The comparator cell contains its clock level shifter and output stage. The decision time runs from the VDDL clock edge.
+     - The comparator cell contains its CLKC level shifter (nfet_01v8 pull-downs, nfet_g5v0d10v5 cascodes with their gates at VDDL and cross-coupled pfet_g5v0d10v5 pull-ups). The bench comparator_tdec measures from the VDDL clock edge at the CLKC port of the cell to the VDDL output at 1 mV, for both polarities, and prints the worse one. The decision_time row holds it at every corner and at VDDA 3.0 V and 3.6 V on the rc-extracted layout.
+   * - R4
+     - The PMOS half of the VCM transmission gate is off at the slow corners (25 kOhm to GOhm). The switches run at VSB 1.25 V to 1.9 V, outside the table grid of 0 V to 1 V.
+     - medium
+     - The VCM switch is a single NMOS. The tables sweep VSB from 0 V to 2.5 V.
+     - Not built yet. The plan covers it with a pytest case on the table grid and the reset step of the dac_settle bench.
+   * - R5
+     - Without a fixed capacitor, the floating node S swings to -1.2 V or 3.7 V when the low bits go from 000000 to 111111. Its switch then conducts and loses 7 mV to 10 mV of charge (about 9 LSB), depending on the code.
+     - high
+     - A fixed capacitor C_S of 64 C_u is placed at S, and the bridge is 128/63 C_u nominal.
+     - Not built yet. The plan covers it with the 000000 and 111111 transitions in the input sequence of the conversion bench, the extremes of S that it prints and the conversion_codes row.
+   * - R6
+     - Nothing held the codes at full speed. In a 10 ns slot the recovery of the preamplifier alone took 4.6 ns, and a DAC that met the 40 ns settling row still erred by 55 LSB at the slow corners.
+     - high
+     - The control runs at 200 MHz with a 15 ns settle slot. The preamplifier outputs are reset while CLKC is low, and sampling is shorter.
+     - Not built yet. The plan covers it with the conversion_codes row at every corner and both supply ends, with an MSB step followed by a +0.5 LSB residue in the input sequence.
+   * - R7
+     - The worst case of a level shifter is sf at VDDA 3.6 V and VDDL 1.62 V. A shifter that switched in 1.8 ns at 3.0 V took 22 ns at 3.3 V and never switched at 3.6 V, and no row ran sf at 3.6 V.
+     - high
+     - Shifters are sized at sf, 3.6 V and 1.62 V at both temperatures. The settling and conversion rows run at both supply ends.
+     - For the comparator, the decision_time row runs sf at VDDA 3.6 V with VDDL 1.62 V, the worst case of the shifter, through the CLKC and SAMPLE level shifters inside the comparator cell. The DAC shifters and the settling, supply_current and conversion_codes rows are not built yet.
+   * - R8
+     - The weight reader maps MIM devices by net name, but rc extraction splits nets into NET__* pieces. Unmapped units would drop without an error and bend the sfdr_gain figure.
+     - medium
+     - The reader merges NET__* pieces, and it fails on an unmapped MIM device or on a unit count that differs from the sizing JSON.
+     - Not built yet. The plan covers it with pytest cases in tests/cases for a split-net netlist, a garbled netlist and a missing unit.
+   * - R9
+     - On 2 cores, about 130 CPU-minutes put CI at 65 to 80 minutes, over the 60-minute limit. ef_carry alone takes about 13 minutes of serial time.
+     - high
+     - The budget is kept in CPU-minutes, and the serial path plus half the CPU-minutes must stay at or below 45 minutes. ef_carry is started first.
+     - The README records the measured CPU-minutes of each CI stage in its section CI budget. The conversion bench, whose runs dominate the budget, is not built yet.
+   * - R10
+     - The sizing rule for C_u picks 3.5 fF to 7 fF. With a 1,024- or 4,096-point FFT, or with harmonics out of band, the median shaping gain falls below 10 dB, so the figure depended on the measurement.
+     - high
+     - The SFDR measurement is fixed at 16,384 coherent conversions, input bin 47, -6.5 dBFS and the largest in-band spur. C_u stays below the ceiling where the median gain falls under 15 dB.
+     - Not built yet. The plan covers it with the sfdr_gain row and a pytest hand case of the SFDR routine with two tones of known level.
+   * - R11
+     - At 1x1 um units the LSB shrinks to 0.8 mV. The 0.35 mV of comparator noise is then 0.44 LSB, and the SNDR falls to 73 dB.
+     - medium
+     - Noise is stated in LSB at the chosen unit. The comparator target is 0.25 mV at 125 °C.
+     - At the chosen unit (2x2 um, LSB about 1.05 mV differential) the noise limit of 350 uV is 0.33 LSB and the design target of 250 uV is 0.24 LSB. The noise row (bench comparator_noise, .noise with the preamplifier amplifying and the latch held in reset) holds it at every corner and both supply ends. The measured worst figure is (see the signoff run in CI). The sndr stretch row is not built yet.
+   * - R12
+     - Parasitic capacitance on S makes the sub-array weigh less than one main unit. The code gaps that result leave a residue (up to 7 LSB at 30 fF) that is not shaped.
+     - medium
+     - The bridge is sized for about 3 % sub-array redundancy over the worst extracted parasitic.
+     - Not built yet. The plan covers it with the behavioural model on extracted weights (sfdr_gain, sndr) and the conversion_codes row.
+
+Cases from a second review of the plan
+--------------------------------------
+
+A second review of the plan raised four cases by reading the plan and the specification. Each row gives the case and what was done with it here.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 10 50
+
+   * - Case
+     - Failing case
+     - Status
+     - What was done
+   * - 1
+     - The latch is released on the same CLKC edge as the preamplifier outputs, so it regenerates from a preamplifier output that has had no time to grow. At a gain of about 1.5 instead of 5, the latch noise pushes the total to about 0.39 mV. The noise bench measures a state (short released, latch in reset) that never occurs in operation.
+     - fixed
+     - The output short (MNSH) opens on the level-shifted clock edge, and the latch is started by a delayed copy of the clock. The delay comes from a long-channel inverter (L = 3 um) in the clock buffer chain CKB, CKD, LEB, so the preamplifier amplifies for a few time constants before the latch starts. The delay is counted in the decision time, which the decision_time row measures. The state of the noise bench (short released, latch held in reset) is now the state during that delay.
+   * - 2
+     - Neither noise row contains the noise of the latch. The .noise run holds the latch in reset, and the transient case takes its trnoise source from the same .noise result, so a noisy latch passes both rows.
+     - still open
+     - The static transient case could not be built to the size the method asks (400 decisions at each of several DC inputs) within the CI budget. The noise_static row is therefore on signoff/pending, and trnoise sources for the latch devices are not added yet.
+   * - 3
+     - Cutting conversions per run cannot meet the CI time rule, and with one or two conversions per point the code row, which removes the mean difference, reads near zero. The carries and steps that need a previous conversion are lost as well.
+     - not built yet
+     - The conversion bench is not built. Its pending row carries the rule that the listed input sequence is the minimum at every point and that conversions are never cut below it.
+   * - 4
+     - The shaper output is not specified as differential at 1.25 V common mode, and no bench loads it with the switched 680 fF per side of the ADC input. A single-ended output moves the common mode to about 1.79 V, where the comparator tail has no headroom.
+     - not built yet
+     - The CSA is not built. Its pending rows carry the rule of a differential shaper output at 1.25 V common mode that settles the switched 680 fF per side within 50 ns, with that sampling load in the CSA pulse, noise and supply benches.

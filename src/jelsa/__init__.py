@@ -1,0 +1,3 @@
+# jelsa package
+
+__version__ = "0.1.0"

@@ -1,0 +1,5 @@
+# jelsa entry point
+
+from jelsa.cli import main
+
+raise SystemExit(main())

@@ -1,0 +1,153 @@
+"""Bench post-processing tests"""
+
+import json
+import math
+
+import pytest
+
+from jelsa import benchpost
+
+SIZING = {"predicted": {"tt": {"vdd": 3.3, "noise_uv": 200.0, "tdec_ns": 4.0},
+                        "ss_hot": {"vdd": 3.0, "noise_uv": 250.0}}}
+
+
+def write_run(folder, text, sizing=SIZING):
+    (folder / "run.log").write_text(text)
+    path = folder / "sizing.json"
+    path.write_text(json.dumps(sizing))
+    return path
+
+
+def run(monkeypatch, folder, sizing, figure, corner="tt", vdd="3.3"):
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", corner)
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    return benchpost.main(["prediction", figure, "--sizing", str(sizing)])
+
+
+def test_error_matches_hand_calculation(tmp_path, monkeypatch, capsys):
+    print("noise 250 uV against a prediction of 200 uV is 25 %")
+    sizing = write_run(tmp_path, "noise_uv = 2.5e+02\n")
+    assert run(monkeypatch, tmp_path, sizing, "noise_uv") == 0
+    assert "prediction_error_pct = 25\n" in capsys.readouterr().out
+
+
+def test_error_below_prediction_is_positive(tmp_path, monkeypatch, capsys):
+    print("a figure 10 % under its prediction gives 10 %, not -10 %")
+    sizing = write_run(tmp_path, "tdec_ns = 3.6\n")
+    assert run(monkeypatch, tmp_path, sizing, "tdec_ns") == 0
+    assert "prediction_error_pct = 10\n" in capsys.readouterr().out
+
+
+def test_just_past_the_limit():
+    print("25.1 % lies past the 25 % limit of the prediction rows")
+    assert benchpost.error_pct(250.2, 200.0) > 25
+    assert benchpost.error_pct(249.8, 200.0) < 25
+
+
+def test_last_printed_value_counts(tmp_path, monkeypatch, capsys):
+    sizing = write_run(tmp_path, "noise_uv = 1\nnoise_uv = 220\n")
+    assert run(monkeypatch, tmp_path, sizing, "noise_uv") == 0
+    assert "prediction_error_pct = 10\n" in capsys.readouterr().out
+
+
+def test_other_supply_has_no_prediction(tmp_path, monkeypatch, capsys):
+    print("a run at another supply than the prediction's prints no error figure")
+    sizing = write_run(tmp_path, "noise_uv = 220\n")
+    assert run(monkeypatch, tmp_path, sizing, "noise_uv", vdd="3.6") == 0
+    assert "prediction_error_pct" not in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("log", ["", "noise_uv = nan\n", "noise_uv = failed\n", "noise = 220\n"])
+def test_garbled_log_fails(tmp_path, monkeypatch, log):
+    sizing = write_run(tmp_path, log)
+    assert run(monkeypatch, tmp_path, sizing, "noise_uv") == 1
+
+
+def test_missing_log_fails(tmp_path, monkeypatch):
+    sizing = write_run(tmp_path, "noise_uv = 220\n")
+    (tmp_path / "run.log").unlink()
+    assert run(monkeypatch, tmp_path, sizing, "noise_uv") == 1
+
+
+@pytest.mark.parametrize("sizing", [{}, {"predicted": {"tt": {"vdd": 3.3}}}, {"predicted": {"tt": {"vdd": 3.3, "noise_uv": 0}}}])
+def test_incomplete_prediction_fails(tmp_path, monkeypatch, sizing):
+    path = write_run(tmp_path, "noise_uv = 220\n", sizing)
+    assert run(monkeypatch, tmp_path, path, "noise_uv") == 1
+
+
+def test_unreadable_sizing_fails(tmp_path, monkeypatch):
+    path = write_run(tmp_path, "noise_uv = 220\n")
+    path.write_text("{not json")
+    assert run(monkeypatch, tmp_path, path, "noise_uv") == 1
+
+
+def test_missing_corner_environment_fails(tmp_path, monkeypatch):
+    path = write_run(tmp_path, "noise_uv = 220\n")
+    monkeypatch.delenv("SIGNOFF_CORNER", raising=False)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["prediction", "noise_uv", "--sizing", str(path)]) == 1
+
+
+def write_ramp(path, charge):
+    lines = []
+    for step in range(41):
+        volts = -0.55 + step * 0.0275
+        lines.append(f"{step * 1e-9:.6e} {volts:.6e} {step * 1e-9:.6e} {charge(volts):.9e}")
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_charge_error_of_a_straight_line_is_zero():
+    print("a linear charge of 40 fF gives no departure and a slope of 40 fF")
+    worst, slope = benchpost.charge_error([(v / 10, 40e-15 * v / 10) for v in range(-5, 6)])
+    assert worst < 1e-24
+    assert slope == pytest.approx(40e-15)
+
+
+def test_charge_error_of_a_cubic_matches_hand_calculation():
+    print("q = k v^3 on -1..1: the best line is 0.6 k v, largest departure 0.4 k at the ends")
+    points = [(v / 100, 1e-15 * (v / 100) ** 3) for v in range(-100, 101)]
+    worst, slope = benchpost.charge_error(points)
+    assert slope == pytest.approx(0.6e-15, rel=0.02)
+    assert worst == pytest.approx(0.4e-15, rel=0.03)
+
+
+def test_charge_bench_prints_both_cases(tmp_path, monkeypatch, capsys):
+    write_ramp(tmp_path / "sampling_held.txt", lambda v: 60e-15 * v)
+    write_ramp(tmp_path / "sampling_on.txt", lambda v: 60e-15 * v + 5e-15 * v ** 3)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["charge"]) == 0
+    out = capsys.readouterr().out
+    values = dict(line.split(" = ") for line in out.strip().split("\n"))
+    assert float(values["charge_error_held_fc"]) < 1e-6
+    assert float(values["charge_error_on_fc"]) > 0.1
+    assert float(values["cin_held_ff"]) == pytest.approx(30, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", ["", "1 2 3\n" * 20, "1 2 3 x\n" * 20, "1 2 3 4\n" * 3])
+def test_garbled_charge_file_fails(tmp_path, monkeypatch, text):
+    write_ramp(tmp_path / "sampling_held.txt", lambda v: 60e-15 * v)
+    (tmp_path / "sampling_on.txt").write_text(text)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["charge"]) == 1
+
+
+def test_missing_charge_file_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["charge"]) == 1
+
+
+def test_flat_voltage_fails():
+    with pytest.raises(benchpost.BenchError):
+        benchpost.charge_error([(0.1, 1e-15)] * 12)
+
+
+@pytest.mark.parametrize("held, on", [(30e-15, 20e-15), (20e-15, 30e-15)])
+def test_input_capacitance_is_the_larger_case(tmp_path, monkeypatch, capsys, held, on):
+    print("the input capacitance figure is the larger of the two cases, in either order")
+    write_ramp(tmp_path / "sampling_held.txt", lambda v: 2 * held * v)
+    write_ramp(tmp_path / "sampling_on.txt", lambda v: 2 * on * v)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["charge"]) == 0
+    values = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if " = " in line)
+    assert float(values["cin_ff"]) == pytest.approx(30, rel=1e-3)
