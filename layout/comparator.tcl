@@ -16,10 +16,10 @@ set probes {TAIL PON POP LEB CKB CK_H LX LY Q QB}
 
 # placement, bottom row first; each row is left, mirrored core, right
 set rows {
-    {{MNTO MPB MPT MPTS} {pair} {}}
-    {{MNS1 MNS2 MNSI MNS3 MNS4}
+    {{MNTO MPB MPT MPTS} {pair} {MNS4 MNS3 MNSI MNS2 MNS1 MNC1 MNC2 MNCI}}
+    {{}
      {MNR4 MNR2 MNO1 MNB2 MNB1 MNL4 MND1 MNX1 MNSH MNX2 MND2 MNL3 MNA1 MNA2 MNO2 MNR1 MNR3}
-     {MNK3 MNK2 MNK1 MNC4 MNC3 MNC2 MNC1 MNCI}}
+     {MNK3 MNK2 MNK1 MNC4 MNC3}}
     {{MPSI MPS1 MPS2}
      {MPO1 MPB2 MPB1 MPL4 MPL2 MPL0 MPL1 MPL3 MPA1 MPA2 MPO2}
      {MPK3 MPK2 MPK1 MPC2 MPC1 MPCI}}
@@ -29,6 +29,9 @@ set mirrored {MP2 MND2 MNX2 MPL1 MPL3 MNL3 MNR1 MNR3 MPA1 MPA2 MNA1 MNA2 MPO2 MN
 
 # mirrored net pairs, left-hand net first
 set partners {PON POP LQ LP LY LX QB Q SB1 SA1 INP INN OUTP OUTN}
+
+# the one other net whose column may run on the axis
+set axis_column LEB
 
 # spacing in um
 set well_space 2.0
@@ -285,35 +288,52 @@ proc shift_items {items dx} {
     return [lmap item $items {dict set item origin [layout::snap [expr {[dict get $item origin] + $dx}]]}]
 }
 
-# Mirrored nets should rise at mirrored spots.
-proc report_asymmetry {terminals axis {core {}}} {
+# Mirrored nets should rise at mirrored spots, and so should the other nets inside the core.
+proc report_asymmetry {terminals axis core} {
     global partners
-    set count 0
-    if {[llength $core]} {
-        lassign $core left right
-        foreach net [nets_of $terminals] {
-            if {$net in $partners} continue
-            set xs [lsort -real -unique [lmap t $terminals {expr {[lindex $t 0] eq $net && [lindex $t 1] > $left && [lindex $t 1] < $right ? [format %.3f [lindex $t 1]] : [continue]}}]]
-            set xs [lmap x $xs {format %.3f $x}]
-            set mirrored_xs [lsort -real [lmap x $xs {format %.3f [expr {2.0 * $axis - $x}]}]]
-            if {$xs ne $mirrored_xs} {
-                layout::say "note: $net stubs in the core are not mirrored: $xs"
+    lassign $core left right
+    foreach net [nets_of $terminals] {
+        if {$net in $partners} continue
+        set xs [lsort -real -unique [lmap t $terminals {
+            expr {[lindex $t 0] eq $net && [lindex $t 1] > $left && [lindex $t 1] < $right
+                ? [lindex $t 1] : [continue]}}]]
+        if {[mirrored_spots $xs $xs $axis]} continue
+        layout::say "note: $net stubs in the core are not mirrored"
+    }
+    foreach {a b} $partners {
+        set xa [lmap t $terminals {expr {[lindex $t 0] eq $a ? [lindex $t 1] : [continue]}}]
+        set xb [lmap t $terminals {expr {[lindex $t 0] eq $b ? [lindex $t 1] : [continue]}}]
+        if {[mirrored_spots $xa $xb $axis]} continue
+        layout::say "note: $a and $b stubs are not mirrored"
+    }
+}
+
+proc mirrored_spots {first second axis} {
+    set first [lsort -unique [lmap x $first {format %.3f $x}]]
+    set second [lsort -unique [lmap x $second {format %.3f [expr {2.0 * $axis - $x}]}]]
+    return [expr {$first eq $second}]
+}
+
+# Lowest and highest track of the nested pairs in a channel, when the net is one of them.
+proc nest_bounds {ys net} {
+    global partners
+    set nested {}
+    foreach {a b} $partners {
+        if {[dict exists $ys $a] && [dict exists $ys $b] && [dict get $ys $a] != [dict get $ys $b]} {
+            lappend nested [dict get $ys $a] [dict get $ys $b]
+            if {$net in [list $a $b]} {
+                set member 1
             }
         }
     }
-    foreach {a b} $partners {
-        set xa [lsort -real -unique [lmap t $terminals {expr {[lindex $t 0] eq $a ? [format %.3f [lindex $t 1]] : [continue]}}]]
-        set xb [lsort -real -unique [lmap t $terminals {expr {[lindex $t 0] eq $b ? [format %.3f [expr {2.0 * $axis - [lindex $t 1]}]] : [continue]}}]]
-        if {$xa ne $xb} {
-            layout::say "note: $a and $b stubs are not mirrored: $xa against $xb"
-            incr count
-        }
+    if {![info exists member]} {
+        return {}
     }
-    return $count
+    return [list [tcl::mathfunc::min {*}$nested] [tcl::mathfunc::max {*}$nested]]
 }
 
 proc build {} {
-    global root netlist sizing rundir gds probes rows pair_devices mirrored partners
+    global root netlist sizing rundir gds probes rows pair_devices mirrored partners axis_column
     global row_clearance channel_base devices info pair_label
 
     # Read the netlist and sizes
@@ -368,8 +388,11 @@ proc build {} {
         lappend row_items $items
         set axis [expr {max($axis, [core_centre $items $row])}]
     }
+
+    # The axis sits on a column slot, so that mirrored columns land on slots too.
     set axis [expr {ceil($axis / $layout::column_pitch - 1e-9) * $layout::column_pitch}]
     set cores {}
+    set shifted_items {}
     foreach row $rows items $row_items {
         set shifted [shift_items $items [expr {$axis - [core_centre $items $row]}]]
         lappend shifted_items $shifted
@@ -382,49 +405,44 @@ proc build {} {
     set layout::dry 1
     set row_terminals [lmap items $row_items {place_row $items 0 $axis}]
     set layout::dry 0
-    set asymmetric 0
     foreach terminals $row_terminals core $cores {
         layout::check_stubs $terminals
-        incr asymmetric [report_asymmetry $terminals $axis $core]
+        report_asymmetry $terminals $axis $core
     }
 
     # Join nets of several rows with metal4 columns
-    set row_nets [lmap terminals $row_terminals {nets_of $terminals}]
-    set column_terminals [dict create]
+    set column_rows [dict create]
+    set index 0
     foreach terminals $row_terminals {
         foreach t $terminals {
-            lassign $t net x
-            set rows_with_net 0
-            foreach nets $row_nets {
-                if {$net in $nets} {
-                    incr rows_with_net
-                }
-            }
-            if {$rows_with_net > 1} {
-                dict lappend column_terminals $net $x
-            }
+            dict lappend column_rows [lindex $t 0] $index [lindex $t 1]
+        }
+        incr index
+    }
+    set nets_rows [dict create]
+    dict for {net entries} $column_rows {
+        set by_row [dict create]
+        foreach {row x} $entries {
+            dict lappend by_row $row $x
+        }
+        if {[dict size $by_row] > 1} {
+            dict set nets_rows $net [dict values $by_row]
         }
     }
     set keep_out [list [tcl::mathfunc::min {*}[lmap core $cores {lindex $core 0}]] \
         [tcl::mathfunc::max {*}[lmap core $cores {lindex $core 1}]]]
-    set columns [layout::place_columns $column_terminals $partners $axis $keep_out LEB]
+    set columns [layout::place_columns $nets_rows $partners $axis $keep_out $axis_column]
 
-    # Size the channels
+    # Size the channels, turning the nests over from one channel to the next
     set row_spans {}
     set row_tracks {}
     set counts {}
-    set flip 0
+    set channel 0
     foreach terminals $row_terminals core $cores {
         lassign [layout::assign_symmetric [layout::net_spans $terminals $columns] $partners $axis $core \
-            [expr {[incr flip] % 2}]] tracks count spans
+            [expr {[incr channel] % 2}]] tracks count spans
         lappend row_spans $spans
         lappend row_tracks $tracks
-        set listing {}
-        dict for {net k} $tracks {
-            lassign [dict get $spans $net] left right
-            lappend listing [list $k $net [format %.1f $left] [format %.1f $right]]
-        }
-        layout::say "channel $flip tracks: [lsort -integer -index 0 $listing]"
         lappend counts $count
     }
     set widths [lmap items $row_items {format %.2f [row_width $items]}]
@@ -449,14 +467,21 @@ proc build {} {
         set terminals [place_row $items $top $axis]
         lappend row_ys [layout::draw_channel $terminals $spans $tracks $base $partners]
     }
+
+    # A nested net's column runs past the whole nest in its first and last channel, so that
+    # the two nets of a pair cross the same tracks.
     dict for {net x} $columns {
-        set ys {}
-        foreach channel $row_ys {
-            if {[dict exists $channel $net]} {
-                lappend ys [dict get $channel $net]
-            }
+        set channels [lmap ys $row_ys {expr {[dict exists $ys $net] ? $ys : [continue]}}]
+        set ends {}
+        set nest [nest_bounds [lindex $channels 0] $net]
+        if {[llength $nest]} {
+            lappend ends [expr {[lindex $nest 0] - $layout::track_pitch / 2.0}]
         }
-        layout::draw_column $x $ys
+        set nest [nest_bounds [lindex $channels end] $net]
+        if {[llength $nest]} {
+            lappend ends [expr {[lindex $nest 1] + $layout::track_pitch / 2.0}]
+        }
+        layout::draw_column $x [lmap ys $channels {dict get $ys $net}] $ends
     }
     layout::flush_contacts
     save comparator_draft

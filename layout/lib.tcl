@@ -451,32 +451,6 @@ proc layout::check_stubs {terminals} {
     }
 }
 
-# Left-edge packing of net spans into tracks.
-proc layout::assign_tracks {spans} {
-    variable track_space
-    set order [lsort -real -index 1 [lmap {net span} $spans {list $net {*}$span}]]
-    set ends {}
-    set tracks [dict create]
-    foreach item $order {
-        lassign $item net left right
-        set chosen -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + $track_space + 0.01 <= $left} {
-                set chosen $k
-                break
-            }
-        }
-        if {$chosen < 0} {
-            set chosen [llength $ends]
-            lappend ends $right
-        } else {
-            lset ends $chosen $right
-        }
-        dict set tracks $net $chosen
-    }
-    return [list $tracks [llength $ends]]
-}
-
 # Track packing that keeps mirrored nets mirrored. A pair whose spans stay apart shares one
 # track; pairs that cross the axis get nested tracks, widest outside, so that each net's
 # neighbour is the mirror of its partner's neighbour. One empty track then keeps the nets
@@ -617,7 +591,7 @@ proc layout::draw_channel {terminals spans tracks base {partners {}}} {
         rect m3 $left [expr {$y - $track_width / 2.0}] $right [expr {$y + $track_width / 2.0}]
     }
 
-    # Stubs of nested pairs all rise to the top of the nest, so that each net crosses the
+    # Stubs of nested pairs all rise past the top of the nest, so that each net crosses the
     # mirror images of the tracks its partner crosses.
     set nested {}
     set high 0
@@ -629,7 +603,7 @@ proc layout::draw_channel {terminals spans tracks base {partners {}}} {
     }
     set reach [dict create]
     foreach net $nested {
-        dict set reach $net $high
+        dict set reach $net [expr {$high + $track_pitch / 2.0}]
     }
     set done {}
     set rises [dict create]
@@ -670,15 +644,16 @@ proc layout::draw_channel {terminals spans tracks base {partners {}}} {
     return $ys
 }
 
-# Metal4 columns join a net's tracks in different channels; each sits near the net's terminals,
-# and the second net of a mirrored pair takes the mirrored slot.
-proc layout::place_columns {nets_terminals {partners {}} {axis 0} {keep_out {}} {axis_net ""}} {
+# Metal4 columns join a net's tracks in different channels. A mirrored pair takes mirrored
+# slots near its terminals; any other net keeps off the mirrored core (bar one net on the
+# axis) and takes the nearer free slot on the side that gives it the shorter tracks.
+proc layout::place_columns {nets_rows {partners {}} {axis 0} {keep_out {}} {axis_net ""}} {
     variable column_pitch
     set columns [dict create]
     set taken {}
     set mirror_slot [expr {round(2.0 * $axis / $column_pitch)}]
 
-    # other nets stay off the mirrored core, except one on the axis itself
+    # slots over the core
     set blocked {}
     if {[llength $keep_out]} {
         lassign $keep_out left right
@@ -686,57 +661,60 @@ proc layout::place_columns {nets_terminals {partners {}} {axis 0} {keep_out {}} 
             lappend blocked $s
         }
     }
-    if {[dict exists $nets_terminals $axis_net]} {
+    if {[dict exists $nets_rows $axis_net]} {
         lappend taken [expr {$mirror_slot / 2}]
         dict set columns $axis_net [snap [expr {$mirror_slot / 2 * $column_pitch}]]
     }
-    set order {}
+
+    # mirrored pairs first
     foreach {a b} $partners {
-        if {[dict exists $nets_terminals $a] && [dict exists $nets_terminals $b]} {
-            lappend order [list $a $b]
-        }
-    }
-    dict for {net xs} $nets_terminals {
-        if {[lsearch -exact $partners $net] >= 0 && [lsearch -exact [concat {*}$order] $net] >= 0} continue
-        if {$net eq $axis_net} continue
-        lappend order [list $net]
-    }
-    foreach group $order {
-        set net [lindex $group 0]
-        set xs [lsort -real [dict get $nets_terminals $net]]
-        set want [lindex $xs [expr {[llength $xs] / 2}]]
-        set slot [expr {round($want / $column_pitch)}]
+        if {![dict exists $nets_rows $a] || ![dict exists $nets_rows $b]} continue
+        set xs [lsort -real [concat {*}[dict get $nets_rows $a]]]
+        set slot [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch)}]
         for {set step 0} {$step < 1000} {incr step} {
             foreach candidate [list [expr {$slot + $step}] [expr {$slot - $step}]] {
-                set slots [list $candidate]
-                if {[llength $group] == 2} {
-                    lappend slots [expr {$mirror_slot - $candidate}]
-                    if {$candidate == $mirror_slot - $candidate} continue
-                }
-                set free 1
-                foreach s $slots {
-                    if {$s in $taken || ([llength $group] == 1 && $s in $blocked)} {
-                        set free 0
-                    }
-                }
-                if {!$free} continue
-                foreach s $slots member $group {
-                    lappend taken $s
-                    dict set columns $member [snap [expr {$s * $column_pitch}]]
-                }
+                set twin [expr {$mirror_slot - $candidate}]
+                if {$candidate == $twin || $candidate in $taken || $twin in $taken} continue
+                lappend taken $candidate $twin
+                dict set columns $a [snap [expr {$candidate * $column_pitch}]]
+                dict set columns $b [snap [expr {$twin * $column_pitch}]]
                 break
             }
-            if {[dict exists $columns $net]} break
+            if {[dict exists $columns $a]} break
         }
+    }
+
+    # then the rest
+    dict for {net rows} $nets_rows {
+        if {[dict exists $columns $net]} continue
+        set xs [lsort -real [concat {*}$rows]]
+        set slot [expr {round([lindex $xs [expr {[llength $xs] / 2}]] / $column_pitch)}]
+        set best ""
+        foreach direction {1 -1} {
+            set candidate $slot
+            while {$candidate in $taken || $candidate in $blocked} {
+                incr candidate $direction
+            }
+            set cost 0
+            foreach row_xs $rows {
+                set all [concat $row_xs [expr {$candidate * $column_pitch}]]
+                set cost [expr {$cost + [tcl::mathfunc::max {*}$all] - [tcl::mathfunc::min {*}$all]}]
+            }
+            if {$best eq "" || $cost < [lindex $best 1] - 1e-6} {
+                set best [list $candidate $cost]
+            }
+        }
+        lappend taken [lindex $best 0]
+        dict set columns $net [snap [expr {[lindex $best 0] * $column_pitch}]]
     }
     return $columns
 }
 
-proc layout::draw_column {x ys} {
+proc layout::draw_column {x ys {ends {}}} {
     variable column_width
-    set ys [lsort -real $ys]
-    rect m4 [expr {$x - $column_width / 2.0}] [expr {[lindex $ys 0] - 0.165}] \
-        [expr {$x + $column_width / 2.0}] [expr {[lindex $ys end] + 0.165}]
+    set span [lsort -real [concat $ys $ends]]
+    rect m4 [expr {$x - $column_width / 2.0}] [expr {[lindex $span 0] - 0.165}] \
+        [expr {$x + $column_width / 2.0}] [expr {[lindex $span end] + 0.165}]
     foreach y $ys {
         via3 $x $y
     }
