@@ -19,7 +19,7 @@ Findings of the design review
      - With the preamplifier on while the top plates track, the gate charge of the input pair depends nonlinearly on the differential input and is sampled with it. A 43 um pair on a 670 fF top plate gives a third harmonic near -65 dBc, which EF MES cannot shape.
      - high
      - The preamplifier tail is off during sampling. The input capacitance of the pair stays below 5 % of the top-plate capacitance.
-     - The comparator switches its preamplifier tail off while SAMPLE is high. MPTS opens the tail branch and MNTO clamps the common source (TAIL) to VSSA, which holds both pair devices off, and their gate charge then follows the input linearly. The bench comparator_sampling (xschem/tb_comparator_sampling.sch) drives a slow differential ramp of 1.1 V span at 1.25 V common mode, once with SAMPLE high and once with SAMPLE low. It prints the largest departure of the differential input charge from its straight-line fit (charge_error_held_fc, charge_error_on_fc) and the input capacitance per side (cin_held_ff, cin_on_ff). No limit row holds these figures. The other half, the frontend_hd3 stretch row on the extracted core, is not built yet.
+     - The comparator switches its preamplifier tail off while SAMPLE is high. MPTS opens the tail branch and MNTO clamps the common source (TAIL) to VSSA, which holds both pair devices off, and their gate charge then follows the input linearly. The bench comparator_sampling (xschem/tb_comparator_sampling.sch) drives a slow differential ramp of 1.1 V span at 1.25 V common mode, once with SAMPLE high and once with SAMPLE low. It prints the largest departure of the differential input charge from its straight-line fit (charge_error_held_fc, charge_error_on_fc) and the input capacitance per side. Two own rows of signoff/adc_core.toml hold them at every corner: sampling_charge (at most 0.5 fC with SAMPLE high, against about 1.2 fC with the tail on) and pair_input_cap (at most 34 fF, 5 % of the 680 fF top plate, the larger of SAMPLE high and low). The other half, the frontend_hd3 stretch row on the extracted core, is not built yet.
    * - R2
      - The kit's Magic generator draws cap_mim_m3_1 no smaller than 2x2 um. A 1x1 um unit in the schematic meets a 2x2 um device in the layout, and LVS fails on every unit. The plan's loads and LSB mixed the two sizes.
      - high
@@ -29,7 +29,7 @@ Findings of the design review
      - The decision time was measured without the CLKC level shifter, which takes up to 3 ns at sf_cold. A 15 ns comparator then left 2 ns of the 20 ns window.
      - medium
      - The comparator cell contains its clock level shifter and output stage. The decision time runs from the VDDL clock edge.
-     - The comparator cell contains its CLKC level shifter (nfet_01v8 pull-downs, nfet_g5v0d10v5 cascodes with their gates at VDDL and cross-coupled pfet_g5v0d10v5 pull-ups). The bench comparator_tdec measures from the VDDL clock edge at the CLKC port of the cell to the VDDL output at 1 mV, for both polarities, and prints the worse one. The decision_time row holds it at every corner and at VDDA 3.0 V and 3.6 V on the rc-extracted layout.
+     - The comparator cell contains its CLKC level shifter (nfet_01v8 pull-downs, nfet_g5v0d10v5 cascodes with their gates at VDDL and cross-coupled pfet_g5v0d10v5 pull-ups). The bench comparator_tdec measures from the VDDL clock edge at the CLKC port of the cell to the VDDL output at 1 mV, for both polarities, and prints the worse one. The decision_time row holds it at every corner and at VDDA 3.0 V and 3.6 V on the extracted layout. One of the two timed decisions follows a 50 ns sampling phase and the 20 ns reset, and the other follows a saturating 1 V decision of the other sign.
    * - R4
      - The PMOS half of the VCM transmission gate is off at the slow corners (25 kOhm to GOhm). The switches run at VSB 1.25 V to 1.9 V, outside the table grid of 0 V to 1 V.
      - medium
@@ -69,7 +69,7 @@ Findings of the design review
      - At 1x1 um units the LSB shrinks to 0.8 mV. The 0.35 mV of comparator noise is then 0.44 LSB, and the SNDR falls to 73 dB.
      - medium
      - Noise is stated in LSB at the chosen unit. The comparator target is 0.25 mV at 125 °C.
-     - At the chosen unit (2x2 um, LSB about 1.05 mV differential) the noise limit of 350 uV is 0.33 LSB and the design target of 250 uV is 0.24 LSB. The noise row (bench comparator_noise, .noise with the preamplifier amplifying and the latch held in reset) holds it at every corner and both supply ends. The measured worst figure is (see the signoff run in CI). The sndr stretch row is not built yet.
+     - At the chosen unit (2x2 um, LSB about 1.05 mV differential) the noise limit of 350 uV is 0.33 LSB and the design target of 250 uV is 0.24 LSB. The noise row (bench comparator_noise, .noise with the preamplifier amplifying and the latch held in reset) holds it at every corner and both supply ends. The worst figure of the signoff run at the close of the comparator issue is 137 uV (0.13 LSB) at fs_hot, VDDA 3.6 V, on the extracted layout. The sndr stretch row is not built yet.
    * - R12
      - Parasitic capacitance on S makes the sub-array weigh less than one main unit. The code gaps that result leave a residue (up to 7 LSB at 30 fF) that is not shaped.
      - medium
@@ -96,7 +96,7 @@ A second review of the plan raised four cases by reading the plan and the specif
    * - 2
      - Neither noise row contains the noise of the latch. The .noise run holds the latch in reset, and the transient case takes its trnoise source from the same .noise result, so a noisy latch passes both rows.
      - still open
-     - The static transient case could not be built to the size the method asks (400 decisions at each of several DC inputs) within the CI budget. The noise_static row is therefore on signoff/pending, and trnoise sources for the latch devices are not added yet.
+     - The static transient case is built as the bench comparator_static (four copies of the comparator at DC levels of 0.5 and 1.5 times the .noise figure either side of the trip point, about 400 decisions each, the trnoise density sized from the .noise figure and its noise bandwidth). A run of it by hand at tt on the extracted cell (401 decisions at each of four levels, 13 CPU-minutes) gave a decision sigma of 197 uV against a .noise figure of 118.5 uV, a static ratio of 1.66, over the 1.25 limit. The case holds: the frozen .noise state understates the noise that the decisions see. The decision sigma itself is still under the 350 uV limit. No CI row runs the bench, because of its cost, and the noise_static row stays on signoff/pending as unmet. Trnoise sources for the latch devices are not added yet.
    * - 3
      - Cutting conversions per run cannot meet the CI time rule, and with one or two conversions per point the code row, which removes the mean difference, reads near zero. The carries and steps that need a previous conversion are lost as well.
      - not built yet
@@ -105,3 +105,56 @@ A second review of the plan raised four cases by reading the plan and the specif
      - The shaper output is not specified as differential at 1.25 V common mode, and no bench loads it with the switched 680 fF per side of the ADC input. A single-ended output moves the common mode to about 1.79 V, where the comparator tail has no headroom.
      - not built yet
      - The CSA is not built. Its pending rows carry the rule of a differential shaper output at 1.25 V common mode that settles the switched 680 fF per side within 50 ns, with that sampling load in the CSA pulse, noise and supply benches.
+
+Review of the comparator's changes to the plan
+----------------------------------------------
+
+Building the comparator changed the plan in six places. One reviewer, given only the requirements, the plan and the list of changes, read them and worked the cases below. The changes are:
+
+- C1. The comparator is extracted with capacitance only (parasitics = "c"), not rc. Magic's rc extraction gave about 2,900 resistors, some of a few milliohms, and a 140 ns decision-time transient took 620 s at 30 Newton iterations a timepoint, against 2 s on the c netlist. On the same layout at tt and VDDA 3.0 V the two netlists gave 8.45 ns and 8.19 ns for the falling decision.
+- C2. The cell holds a SAMPLE level shifter. The tail is cut by a series PMOS (MPTS), and TAIL is clamped to VSSA (MNTO) while SAMPLE is high.
+- C3. The output short opens on the level-shifted clock edge, and the latch starts from a delayed copy of the clock.
+- C4. The noise bench forces the latch enable high through 1 ohm, so .noise sees the state between the clock edge and the latch start.
+- C5. The decision-time bench measures 1 mV past the comparator's own trip point, found on a slow ramp, because the first extracted layout had a systematic offset of about 2.4 mV.
+- C6. The static transient case of the noise_static row is not run in CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - ID
+     - Finding
+     - Severity
+     - What was done
+   * - D1
+     - C1 is sound for a cell of this size, but it leaves out wire resistance and the res corners, and the case for it should show the rc and c figures of the same run.
+     - low
+     - The rc and c decision times of the same run are given under C1 above. The res corners and the wire resistance are left out for the comparator, which is stated here.
+   * - D2
+     - With TAIL at 0 V the off pair's gate charge is nearly linear at 27 °C (third harmonic near -119 dBc), but at 125 °C the accumulation knee moves into the input swing, giving about -76 dBc at fs_hot and -80 dBc at ff_hot. The off pair also loads the top plate with more than its on-state capacitance.
+     - medium
+     - The sampling_charge row measures the effect (0.38 fC at fs_hot, against a 0.5 fC limit), and pair_input_cap takes the larger of the held and on-state capacitance (26 fF). The frontend_hd3 stretch row is not built yet.
+   * - D3
+     - No bench timed the first decision after sampling, when TAIL must climb from 0 V, and the series switch costs tail headroom.
+     - medium
+     - The decision-time bench now times a decision after a 50 ns sampling phase and the 20 ns reset. The switch headroom is not measured separately.
+   * - D4
+     - After layout the decision time roughly doubles, so a schematic-level prediction misses the 25 % prediction row.
+     - high
+     - The decision_time_prediction row misses (about 105 %) and is on signoff/pending until jelsa size comparator carries a wiring estimate. The layout was made symmetric and its clock wiring shorter, and the decision time is 10.0 ns at worst against the 12 ns target.
+   * - D5
+     - .noise with the latch held in reset gives the settled preamplifier noise. At a latch delay of two to three preamplifier time constants the decision sees 2 % to 25 % more, depending on corner.
+     - medium
+     - Confirmed at tt by the comparator_static bench run by hand: the decision sigma is 1.66 times the .noise figure (197 uV against 118.5 uV). Not measured in CI.
+   * - D6
+     - If the forced latch-enable node were misnamed in the extracted netlist, the source would land on a new floating node, and .noise would run with the latch enabled without an error.
+     - low
+     - The noise bench prints the higher latch output at the operating point, and the own row noise_latch_reset holds it under 0.1 V.
+   * - D7
+     - Measuring from the trip point is sound, but a 10 mV prior input does not test recovery from a saturating residue, and the offset itself is held by no row.
+     - medium
+     - The prior input is now 1 V. The trip point is printed as the stretch row trip_point. The ramp search is kept; a binary search would cost fewer decisions.
+   * - D8
+     - C6 removes the only check on the noise figure. Two levels at 1.5 sigma about the trip point with 200 decisions each would give about 7 % sigma error, still over the CI budget at about 24 CPU-minutes.
+     - medium
+     - The static case is built as comparator_static and was run by hand at tt (13 CPU-minutes, ratio 1.66). Cutting its cost per decision before it joins CI is open, and so is the ratio itself.

@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn and signed off at cell level. It contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. The rest of the analog core, the CSA and the `jelsa` commands tables, size, model and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. The rest of the analog core, the CSA and the `jelsa` commands tables, size, model and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Setting up
 
@@ -45,20 +45,23 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 | xschem | schematics, symbol, testbenches, their generator scripts and xschemrc |
 | layout | Magic Tcl generators |
 | signoff | configurations, locked limits and the pending list |
-| tests | pytest, with the project's own inputs in tests/cases |
+| tests | pytest, with the project's own inputs in tests/cases and the planted faults in tests/faults |
 | doc | the design review table |
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine, so the budget is kept in CPU-minutes.
+CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes. The figures below were measured on an 8-core machine with the comparator as committed: the whole of .ci/run from a clean clone, and each stage alone with `time`.
 
-| stage | CPU-minutes |
-| --- | --- |
-| pytest | (measured in CI) |
-| netlists and layout (make all) | (measured in CI) |
-| signoff adc_core drc, lvs, pex | (measured in CI) |
-| signoff adc_core spec benches | (measured in CI) |
-| signoff adc_core faults | (measured in CI) |
-| signoff csa | (measured in CI) |
+| stage | CPU-minutes | wall time on 8 cores |
+| --- | --- | --- |
+| pytest | 0.2 | 10 s |
+| netlists and layout (make all) | 0.3 | 16 s |
+| signoff adc_core drc, lvs, pex | 0.2 | 11 s |
+| signoff adc_core spec benches (27 noise, 21 decision-time and 9 sampling runs) | 15.0 | 2.2 min |
+| signoff adc_core faults, after the spec check of the same run | about 3 | 45 s |
+| signoff csa | under 0.1 | 1 s |
+| whole .ci/run | 18.8 | 4.2 min |
 
-The serial path plus half the CPU-minutes must stay at or below 45 minutes.
+The serial path (make, pytest, the longest bench run and the fault builds) is about 2.5 minutes, so the serial path plus half the CPU-minutes is about 12 minutes, within the 45-minute rule. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
+
+The static noise case (bench comparator_static) is not run in CI. It costs about 13 CPU-minutes for one corner, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
