@@ -104,7 +104,7 @@ A second review of the plan raised four cases by reading the plan and the specif
    * - 4
      - The shaper output is not specified as differential at 1.25 V common mode, and no bench loads it with the switched 680 fF per side of the ADC input. A single-ended output moves the common mode to about 1.79 V, where the comparator tail has no headroom.
      - not built yet
-     - The CSA is not built. Its pending rows carry the rule of a differential shaper output at 1.25 V common mode that settles the switched 680 fF per side within 50 ns, with that sampling load in the CSA pulse, noise and supply benches.
+     - The CSA is not built. Its pending row carries the rule of a differential shaper output at 1.25 V common mode that settles the switched 680 fF per side within 50 ns, with that sampling load in the CSA pulse, noise and supply benches.
 
 Review of the comparator's changes to the plan
 ----------------------------------------------
@@ -141,7 +141,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D4
      - After layout the decision time roughly doubles, so a schematic-level prediction misses the 25 % prediction row.
      - high
-     - The decision_time_prediction row misses (about 105 %) and is on signoff/pending until jelsa size comparator carries a wiring estimate. The layout was made symmetric and its clock wiring shorter, and the decision time is 10.0 ns at worst against the 12 ns target.
+     - The decision_time_prediction row misses (86 % at ss_hot) and is on signoff/pending until jelsa size comparator carries a wiring estimate. The layout was made symmetric and its clock wiring shorter, and the decision time is 10.0 ns at worst against the 12 ns target.
    * - D5
      - .noise with the latch held in reset gives the settled preamplifier noise. At a latch delay of two to three preamplifier time constants the decision sees 2 % to 25 % more, depending on corner.
      - medium

@@ -6,6 +6,22 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. The rest of the analog core, the CSA and the `jelsa` commands tables, size, model and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
+## Comparator figures
+
+These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` in a clean-clone .ci/run of the comparator issue, on the extracted layout.
+
+| row | worst | limit | where |
+| --- | --- | --- | --- |
+| noise (.noise, latch held in reset) | 137 uV (0.13 LSB) | 350 uV | fs_hot, 3.6 V |
+| decision_time at 1 mV past the trip point | 9.99 ns | 15 ns | ss_hot, 3.0 V |
+| noise_prediction | 24.7 % | 25 % | ss_hot |
+| decision_time_prediction | 86 % (unmet, pending) | 25 % | ss_hot |
+| sampling_charge (own row) | 0.38 fC | 0.5 fC | fs_hot |
+| pair_input_cap (own row) | 26.1 fF | 34 fF | ff_cold |
+| area of the cell | 3,527 um2 | | |
+
+The static noise case, run by hand at tt (`signoff sim signoff/adc_core.toml comparator_static --corner tt`), gave a decision sigma of 197 uV against a .noise figure of 118.5 uV, a ratio of 1.66 against the noise_static limit of 1.25.
+
 ## Setting up
 
 PDK_ROOT must point at the folder that holds sky130A, because the Makefile reads the kit's Magic rc file from it. Then run:
@@ -60,8 +76,8 @@ CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the 
 | signoff adc_core spec benches (27 noise, 21 decision-time and 9 sampling runs) | 15.0 | 2.2 min |
 | signoff adc_core faults, after the spec check of the same run | about 3 | 45 s |
 | signoff csa | under 0.1 | 1 s |
-| whole .ci/run | 18.8 | 4.2 min |
+| whole .ci/run | 19.7 | 3.8 min |
 
-The serial path (make, pytest, the longest bench run and the fault builds) is about 2.5 minutes, so the serial path plus half the CPU-minutes is about 12 minutes, within the 45-minute rule. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
+The serial path (make, pytest, the longest bench run and the fault builds) is about 2.5 minutes, so the serial path plus half the CPU-minutes is about 12.5 minutes, within the 45-minute rule. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
 
 The static noise case (bench comparator_static) is not run in CI. It costs about 13 CPU-minutes for one corner, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
