@@ -99,6 +99,7 @@ wrdata sampling_on.txt v(inp)-v(inn) qp-qn
 
 # The static noise case: four copies of the comparator at DC levels a fraction of the .noise figure either side of the
 # trip point, each with its own trnoise source sized from that figure, and 400 decisions each at a 12 ns bit period.
+# That period holds only where a decision takes under 8 ns, as at tt; the ramp's trip point is wrong where it does not.
 # The trnoise step is kept off the clock grid, because coincident breakpoints stop the transient.
 STATIC = SUPPLIES + """
 .param rforce=1 na=0 nt=0.3013n period=12n thigh=8n trip=0 sigma=200u ramping=1 span=5m steps=64
