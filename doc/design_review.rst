@@ -96,7 +96,7 @@ A second review of the plan raised four cases by reading the plan and the specif
    * - 2
      - Neither noise row contains the noise of the latch. The .noise run holds the latch in reset, and the transient case takes its trnoise source from the same .noise result, so a noisy latch passes both rows.
      - still open
-     - The static transient case is built as the bench comparator_static (four copies of the comparator at DC levels of 0.5 and 1.5 times the .noise figure either side of the trip point, about 400 decisions each, the trnoise density sized from the .noise figure and its noise bandwidth). A run of it by hand at tt on the extracted cell (401 decisions at each of four levels, 13 CPU-minutes) gave a decision sigma of 197 uV against a .noise figure of 118.5 uV, a static ratio of 1.66, over the 1.25 limit. The case holds: the frozen .noise state understates the noise that the decisions see. The decision sigma itself is still under the 350 uV limit. No CI row runs the bench, because of its cost, and the noise_static row stays on signoff/pending as unmet. Trnoise sources for the latch devices are not added yet.
+     - The static transient case is built as the bench comparator_static (four copies of the comparator at DC levels of 0.5 and 1.5 times the .noise figure either side of the trip point, about 400 decisions each, the trnoise density sized from the .noise figure and its noise bandwidth). A run of it by hand at tt on the extracted cell (401 decisions at each of four levels, 13 CPU-minutes) gave a decision sigma of 203 uV against a .noise figure of 118.5 uV, a static ratio of 1.71, over the 1.25 limit (1.66 in an earlier run before the tail switch was widened). The case holds: the frozen .noise state understates the noise that the decisions see. The decision sigma itself is still under the 350 uV limit. No CI row runs the bench, because of its cost, and the noise_static row stays on signoff/pending as unmet. Trnoise sources for the latch devices are not added yet.
    * - 3
      - Cutting conversions per run cannot meet the CI time rule, and with one or two conversions per point the code row, which removes the mean difference, reads near zero. The carries and steps that need a previous conversion are lost as well.
      - not built yet
@@ -145,7 +145,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D5
      - .noise with the latch held in reset gives the settled preamplifier noise. At a latch delay of two to three preamplifier time constants the decision sees 2 % to 25 % more, depending on corner.
      - medium
-     - Confirmed at tt by the comparator_static bench run by hand: the decision sigma is 1.66 times the .noise figure (197 uV against 118.5 uV). Not measured in CI.
+     - Confirmed at tt by the comparator_static bench run by hand: the decision sigma is 1.71 times the .noise figure (203 uV against 118.5 uV). Not measured in CI.
    * - D6
      - If the forced latch-enable node were misnamed in the extracted netlist, the source would land on a new floating node, and .noise would run with the latch enabled without an error.
      - low
@@ -157,4 +157,4 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D8
      - C6 removes the only check on the noise figure. Two levels at 1.5 sigma about the trip point with 200 decisions each would give about 7 % sigma error, still over the CI budget at about 24 CPU-minutes.
      - medium
-     - The static case is built as comparator_static and was run by hand at tt (13 CPU-minutes, ratio 1.66). Cutting its cost per decision before it joins CI is open, and so is the ratio itself.
+     - The static case is built as comparator_static and was run by hand at tt (13 CPU-minutes, ratio 1.71). Cutting its cost per decision before it joins CI is open, and so is the ratio itself.

@@ -20,7 +20,7 @@ These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V wher
 | pair_input_cap (own row) | 26.1 fF | 34 fF | ff_cold |
 | area of the cell | 3,527 um2 | | |
 
-The static noise case, run by hand at tt (`signoff sim signoff/adc_core.toml comparator_static --corner tt`), gave a decision sigma of 197 uV against a .noise figure of 118.5 uV, a ratio of 1.66 against the noise_static limit of 1.25.
+The static noise case, run by hand at tt (`signoff sim signoff/adc_core.toml comparator_static --corner tt`), gave a decision sigma of 203 uV against a .noise figure of 118.5 uV, a ratio of 1.71 against the noise_static limit of 1.25. An earlier run, before the tail switch was widened, gave 1.66, which shows the spread of the trnoise draws.
 
 ## Setting up
 
