@@ -6,9 +6,14 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
 BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static
 
-.PHONY: all netlists layout test pytest check-guard-ring signoff clean
+.PHONY: all tables netlists layout test pytest check-guard-ring signoff clean
 
-all: netlists layout
+all: tables netlists layout
+
+# Build the gm/ID tables into the cache (JELSA_CACHE, or ~/.cache/jelsa); a cached table loads in under a second
+tables:
+	PYTHONPATH=src $(PYTHON) -m jelsa tables --kit sky130A --devices g5v0d10v5
+	PYTHONPATH=src $(PYTHON) -m jelsa tables --kit sky130A --devices 01v8
 
 # Netlist the schematics and testbenches
 netlists: build/xschem/comparator.spice $(BENCHES:%=build/xschem/%.spice)

@@ -34,7 +34,7 @@ Findings of the design review
      - The PMOS half of the VCM transmission gate is off at the slow corners (25 kOhm to GOhm). The switches run at VSB 1.25 V to 1.9 V, outside the table grid of 0 V to 1 V.
      - medium
      - The VCM switch is a single NMOS. The tables sweep VSB from 0 V to 2.5 V.
-     - Not built yet. The plan covers it with a pytest case on the table grid and the reset step of the dac_settle bench.
+     - The g5v0d10v5 tables sweep VSB from 0 V to 2.5 V in 0.5 V steps. test_vcm_switch_bias_is_inside_the_grid in tests/test_tables.py reads an NMOS switch at VSB 1.25 V and 1.9 V, with its gate at 3.0 V, at ss and 125 °C (5.0 kOhm and 477 kOhm for one 2 um finger), and test_table_matches_single_operating_points checks the table at VSB 0.5 V and 1.0 V against single ngspice runs. The reset step of the dac_settle bench is not built yet.
    * - R5
      - Without a fixed capacitor, the floating node S swings to -1.2 V or 3.7 V when the low bits go from 000000 to 111111. Its switch then conducts and loses 7 mV to 10 mV of charge (about 9 LSB), depending on the code.
      - high

@@ -9,7 +9,6 @@ import pytest
 from jelsa import cli
 
 UNBUILT = [
-    ("tables", ["tables", "--kit", "sky130A", "--devices", "g5v0d10v5"]),
     ("size dac", ["size", "dac", "--bits", "12", "--ef-order", "1", "--osr", "16"]),
     ("size comparator", ["size", "comparator", "--noise", "0.35m", "--tdec", "15n"]),
     ("size csa", ["size", "csa", "--cdet", "5p", "--tpeak", "1u"]),

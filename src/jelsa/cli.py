@@ -4,7 +4,7 @@ import argparse
 import importlib
 import sys
 
-from jelsa import __version__
+from jelsa import __version__, tables
 
 # Map commands that parse their own arguments to their modules
 DISPATCHED = {
@@ -45,10 +45,9 @@ def build_parser():
     commands = parser.add_subparsers(dest="command", metavar="command", required=True)
 
     # Add the tables command
-    tables = commands.add_parser("tables", help="build the gm/ID tables from the kit models")
-    tables.add_argument("--kit", metavar="NAME", help="PDK variant, for example sky130A")
-    tables.add_argument("--devices", metavar="FAMILY", help="device family, for example g5v0d10v5")
-    tables.set_defaults(handler=not_built("tables"))
+    table_parser = commands.add_parser("tables", help="build the gm/ID tables from the kit models")
+    tables.add_arguments(table_parser)
+    table_parser.set_defaults(handler=tables.run)
 
     # Add the sizing commands
     size = commands.add_parser("size", help="size a block and write its JSON under sizing/")

@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. The rest of the analog core, the CSA and the `jelsa` commands tables, size, model and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. The rest of the analog core, the CSA and the `jelsa` commands size, model and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
@@ -31,7 +31,71 @@ make
 make test
 ```
 
-`make` builds the main flow with its defaults. It writes the netlists from the xschem schematics into build/xschem and draws the Magic layout into build/gds. `make test` builds the same targets first, then runs pytest, the project's guard-ring check on the comparator GDS and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
+`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem and draws the Magic layout into build/gds. `make test` builds the same targets first, then runs pytest, the project's guard-ring check on the comparator GDS and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
+
+## gm/ID tables
+
+`jelsa tables --kit sky130A --devices g5v0d10v5` sweeps nfet_g5v0d10v5 and pfet_g5v0d10v5 at the process corners tt, ss, ff, sf and fs and at -40, 27 and 125 °C, and `--devices 01v8` does the same for nfet_01v8 of the level shifters. `make` runs both. Each corner is one ngspice run that loads the models once and sets the temperature in its control script. Every length and body bias is its own instance in that deck, because the kit's models are binned. The five corner runs go side by side in a process pool, one folder and one ngspice thread each, and the command prints a line as each run finishes.
+
+| axis | g5v0d10v5 | 01v8 |
+| --- | --- | --- |
+| lengths | 0.5, 0.6, 0.8, 1, 1.5, 2, 3 and 4 um | 0.15, 0.18, 0.25, 0.35, 0.5, 1, 2 and 4 um |
+| finger width | 2 um | 2 um |
+| VGS | 0 to 3.6 V in 25 mV steps | 0 to 2.0 V in 25 mV steps |
+| VDS | 0 to 3.6 V in 100 mV steps | 0 to 2.0 V in 100 mV steps |
+| VSB | 0 to 2.5 V in 0.5 V steps | 0 to 1.0 V in 0.5 V steps |
+| noise points | VGS 0.6 to 3.0 V (8 values) at VDS 1.5 V | VGS 0.3 to 1.8 V (8 values) at VDS 0.9 V |
+
+Each point holds ID, gm, gds, gmb, cgg, cgs, cgd, cdd, vth and vdsat of one finger, with PMOS currents and voltages as magnitudes. BSIM4 reports the overlap capacitances apart, so they are added to cgg, cgs, cgd and cdd, and cdd also includes the drain junction. The noise runs give the thermal and flicker drain-current densities from 1 Hz to 1 GHz at every length and body bias. The noise points are set by VGS, and their gm/ID spans weak to strong inversion at every corner.
+
+Size devices in whole fingers of the table's width. The model bin follows W/nf, so six fingers draw exactly six times the table's current (test_fingers_scale_exactly), and every table length is a bin edge or lies inside one bin.
+
+The models are loaded by including the corner's continuous model files, as signoff's decks do (about 0.3 s a run), and not through `.lib` on the kit's combined sky130.lib.spice, which took 7.7 s a run here. The decks run with device bypass, and test_bypass_error holds its effect well inside the 1 % that the tables are tested to.
+
+### Cache
+
+The tables are cached under `$JELSA_CACHE/tables`, or `~/.cache/jelsa/tables`, in a folder named by a key made of the model files' contents, the sweep settings, the deck options and the ngspice version. A changed model file gives a new key. A sweep writes into a staging folder and moves it into place in one rename once every corner has passed, so an interrupted or failed sweep leaves no table behind. A second call with the same key checks the checksums and loads the table in about 0.3 s. A corrupt cache file stops the command with a message. Remove the folder or run `jelsa tables --rebuild`. The g5v0d10v5 table takes about 305 MB and the 01v8 table about 26 MB.
+
+### Lookup
+
+```python
+from jelsa.lookup import open_table
+
+table = open_table("sky130A", "g5v0d10v5")
+table.look("nfet_g5v0d10v5", "gm/gds", l=0.5, vds=1.2, vsb=0, corner="tt", temp=27, gm_id=10)
+table.look("pfet_g5v0d10v5", "id/w", l=1, vds=1.5, corner="ss", temp=125, vgs=1.4)
+table.look("pfet_g5v0d10v5", "sid_flicker", l=0.5, corner="fs", temp=-40, gm_id=15)
+```
+
+A lookup takes one of `vgs` and `gm_id` (S/A) and returns a quantity or the ratio of two.
+
+| quantity | meaning |
+| --- | --- |
+| id, gm, gds, gmb, cgg, cgs, cgd, cdd, vth, vdsat | the tabulated figures of one finger |
+| vgs | the gate-source voltage, useful with `gm_id` |
+| ft | gm / (2 pi cgg) |
+| w | the finger width in um, so that `id/w` is the current density |
+| sid_thermal, sid_flicker | drain-current noise in A^2/Hz, the flicker density at 1 Hz |
+| gamma, svg_flicker | sid_thermal / (4kT gm), and the gate-referred flicker density at 1 Hz in V^2/Hz |
+
+Between grid points the lookup is linear in temperature, length, VSB and VDS and a cubic Hermite along VGS, on the logarithm wherever the values are positive. A `gm_id` lookup solves for VGS above the gm/ID peak. A point outside the grid raises `OutsideTable` with the axis and its range. The noise figures are tabulated at the noise VDS only and take no `vds`. Between the noise points they are read against gm/ID as gamma and as the gate-referred flicker density.
+
+Note that the kit's thermal noise model (BSIM4 tnoiMod 1) gives about 2.1 times 4kT (2/3) gm for nfet_g5v0d10v5 in strong inversion and about 0.86 times for pfet_g5v0d10v5, so use the tabulated gamma rather than 2/3 (test_thermal_noise_against_the_model_formula, tt, 27 °C, L 4 um, gm/ID 5 S/A).
+
+### Sweep time
+
+These times were measured on this 8-core machine with the commands shown, each on an empty cache. The naive runs use the same decks, one per length, corner and temperature, and parse their results as the sweep does.
+
+| run | command | wall time | CPU-minutes |
+| --- | --- | --- | --- |
+| g5v0d10v5 table, 8 cores | `jelsa tables --kit sky130A --devices g5v0d10v5` | 54.5 s | 4.2 |
+| g5v0d10v5 table, 2 cores (`taskset -c 0,1`) | the same | 172 s | 4.5 |
+| 01v8 table, 8 cores | `jelsa tables --kit sky130A --devices 01v8` | 5.0 s | 0.3 |
+| second call, cached | `jelsa tables --kit sky130A --devices g5v0d10v5` | 0.7 s | |
+| naive way, `.lib` on the combined library, 120 runs | `python -m jelsa.tabletiming --loader lib` | 171.7 s | 21.7 |
+| naive way, the corner's model files included, 120 runs | `python -m jelsa.tabletiming --loader include` | 33.6 s | 4.2 |
+
+The sweep is under 60 s on 8 cores. Against the naive way with the kit's `.lib` loading it takes 5.2 times fewer CPU-minutes but only 3.2 times less wall time, because five corner runs use five of the eight cores. Against naive runs that include the model files directly, one run per corner saves nothing. A load then costs about 0.3 s, the sweep is device evaluation, and 120 small runs share eight cores better than five large ones. The goal of a sweep at least 5 times faster than the naive way is therefore met only in CPU time and only against `.lib` loading.
 
 ## Tools
 
@@ -56,7 +120,7 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 
 | folder | contents |
 | --- | --- |
-| src/jelsa | the Python package, with the bench post-processing and the guard-ring check |
+| src/jelsa | the Python package, with the gm/ID tables, the bench post-processing and the guard-ring check |
 | sizing | the committed sizing JSON, read by the schematics and the layout generators |
 | xschem | schematics, symbol, testbenches, their generator scripts and xschemrc |
 | layout | Magic Tcl generators |
