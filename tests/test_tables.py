@@ -213,9 +213,11 @@ def test_unparsed_log_line_fails(line):
 
 
 def test_log_that_ends_early_fails():
-    print("a run that stops before its last temperature must fail")
+    print("a run that stops before its last temperature must fail, also where a longer marker holds the name")
     with pytest.raises(tables.TablesError, match="temperature 125 done"):
         tables.check_log(GOOD_LOG, (27.0, 125.0))
+    with pytest.raises(tables.TablesError, match="temperature 2 done"):
+        tables.check_log(GOOD_LOG, (2.0, 27.0))
 
 
 # Synthetic tables for the lookup
@@ -384,8 +386,9 @@ def test_outside_the_grid_fails(synthetic, arguments, message):
 
 def test_grid_edges_pass(synthetic):
     print("the last grid values on each axis are inside the table")
-    synthetic.look("nfet_a", "gm", l=1.0, vds=1.8, vsb=0.5, vgs=1.8, temp=125, corner="ss")
-    synthetic.look("nfet_a", "gm", l=0.5, vds=0.0, vsb=0.0, vgs=0.0, temp=27)
+    top = synthetic.look("nfet_a", "gm", l=1.0, vds=1.8, vsb=0.5, vgs=1.8, temp=125, corner="ss")
+    assert top == pytest.approx(model(1.8, 1.8, 0.5, 1.0, 0, 125.0, "ss")["gm"], rel=1e-6)
+    assert synthetic.look("nfet_a", "vth", l=0.5, vds=0.0, vsb=0.0, vgs=0.0, temp=27) == pytest.approx(0.6)
 
 
 @pytest.mark.parametrize("quantity, arguments", [

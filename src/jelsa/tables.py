@@ -239,12 +239,13 @@ LOG_LINES = [re.compile(pattern) for pattern in (
 
 def check_log(text, temperatures):
     """Fail on any line that a good run does not print, and on a run that ended early."""
-    for line in text.replace("\r", "\n").split("\n"):
-        if not any(pattern.fullmatch(line.strip()) for pattern in LOG_LINES):
-            raise TablesError(f"ngspice printed an unparsed line: '{line.strip()[:160]}'")
+    lines = [line.strip() for line in text.replace("\r", "\n").split("\n")]
+    for line in lines:
+        if not any(pattern.fullmatch(line) for pattern in LOG_LINES):
+            raise TablesError(f"ngspice printed an unparsed line: '{line[:160]}'")
     markers = ["jelsa: start", *(f"jelsa: temperature {value:g} done" for value in temperatures), "jelsa: end"]
     for marker in markers:
-        if marker not in text:
+        if marker not in lines:
             raise TablesError(f"the run ended before '{marker}'")
 
 
