@@ -341,6 +341,17 @@ def test_gm_id_ignores_leakage_below_the_floor(tmp_path):
     assert lookup._Curve(table.vgs, spiked, None, 99.0, "test").vgs < point.vgs
 
 
+def test_gm_id_takes_the_crossing_at_the_highest_vgs(synthetic):
+    print("gm/ID falling to 21.7 at 0.6 V, rising to 22.9 at 0.8 V and falling again: 22.5 S/A is found above 0.8 V")
+    axis = synthetic.vgs
+    profile = np.interp(axis, [0.0, 0.45, 0.6, 0.8, 1.8], [36.0, 23.1, 21.7, 22.9, 2.0])
+    current = 1e-9 * np.exp(4 * axis)
+    curves = np.zeros((len(tables.QUANTITIES), len(axis)))
+    curves[0], curves[1] = current, current * profile
+    vgs = lookup._Curve(axis, curves, None, 22.5, "test").vgs
+    assert vgs == pytest.approx(0.8 + 0.4 / 20.9, abs=2e-3)
+
+
 @pytest.mark.parametrize("rising", [True, False])
 def test_gm_id_search_starts_at_the_greatest_value(synthetic, rising):
     print(f"gm/ID {'rising to a peak at 0.5 V and then falling' if rising else 'falling from 0 V'}: "
@@ -433,11 +444,37 @@ def test_noise_takes_no_vds(synthetic):
 
 
 def test_noise_outside_its_points_fails(synthetic):
-    print("gm/ID just above the lowest noise point's fails rather than extrapolating, and just below passes")
-    top = synthetic.look("nfet_a", "gm/id", l=1.0, vds=0.9, vgs=synthetic.noise_vgs[0])
-    synthetic.look("nfet_a", "gamma", l=1.0, gm_id=top * 0.999)
+    print("a bias just below the lowest noise VGS, or just above the highest, fails rather than extrapolating")
+    low, high = synthetic.noise_vgs[0], synthetic.noise_vgs[-1]
+    for gate in (low + 0.001, high - 0.001):
+        synthetic.look("nfet_a", "gamma", l=1.0, vgs=gate)
+    for gate in (low - 0.001, high + 0.001):
+        with pytest.raises(lookup.OutsideTable, match="noise points"):
+            synthetic.look("nfet_a", "gamma", l=1.0, vgs=gate)
+    top = synthetic.look("nfet_a", "gm/id", l=1.0, vds=0.9, vgs=low)
     with pytest.raises(lookup.OutsideTable, match="noise points"):
         synthetic.look("nfet_a", "gamma", l=1.0, gm_id=top * 1.001)
+
+
+def test_noise_reads_between_points_along_vgs(tmp_path):
+    print("gamma that rises from 0.6 to 1.2 across the noise points reads back linearly in VGS")
+    table = make_table(tmp_path / "t")
+    noise = np.load(tmp_path / "t" / "tt-noise.npy")
+    data = np.load(tmp_path / "t" / "tt.npy")
+    gates = table.noise_vgs
+    wanted = np.interp(gates, [gates[0], gates[-1]], [0.6, 1.2])
+    for point, gate in enumerate(gates):
+        gm = float(data[tables.QUANTITIES.index("gm"), 0, 0, 0, 0, 9, int(np.argmin(np.abs(table.vgs - gate)))])
+        noise[0, 0, 0, 0, 0, point] = noise[1, 0, 0, 0, 0, point] + 4 * BOLTZMANN * 300.15 * wanted[point] * gm
+    np.save(tmp_path / "t" / "tt-noise.npy", noise)
+    meta = json.loads((tmp_path / "t" / "meta.json").read_text())
+    meta["files"]["tt-noise.npy"] = {"bytes": (tmp_path / "t" / "tt-noise.npy").stat().st_size,
+                                     "crc32": tables.checksum(tmp_path / "t" / "tt-noise.npy")}
+    (tmp_path / "t" / "meta.json").write_text(json.dumps(meta))
+    table = lookup.Table(tmp_path / "t")
+    gate = 0.5 * (gates[1] + gates[2])
+    expected = 0.6 + 0.6 * (gate - gates[0]) / (gates[-1] - gates[0])
+    assert table.look("nfet_a", "gamma", l=0.5, vgs=gate) == pytest.approx(expected, rel=1e-6)
 
 
 # Cache files
@@ -688,6 +725,31 @@ def test_thermal_noise_against_the_model_formula(device, target):
     assert found == pytest.approx(hand, rel=0.15)
 
 
+@pytest.mark.parametrize("family", ["g5v0d10v5", "01v8"])
+def test_noise_points_reach_weak_inversion(family):
+    print(f"{family}: at every corner, temperature and device, at the shortest and longest length, the noise "
+          "lookup covers gm/ID from 4 S/A to the weak inversion of 20 nA a finger")
+    table = built_table(family)
+    drain = int(np.argmin(np.abs(table.vds - table.family.noise_vds)))
+    misses = []
+    for corner in table.corners:
+        data = table._corner(corner)[0]
+        for temperature_index, temperature in enumerate(table.temperatures):
+            for device_index, device in enumerate(table.devices):
+                for length_index in (0, len(table.lengths) - 1):
+                    current, gm = (np.array(data[tables.QUANTITIES.index(name), temperature_index, device_index,
+                                                 length_index, 0, drain], dtype=float) for name in ("id", "gm"))
+                    weak = int(np.argmax(current >= 20e-9))
+                    for target in (4.0, 0.99 * gm[weak] / current[weak]):
+                        try:
+                            table.look(device, "gamma", l=table.lengths[length_index], corner=corner,
+                                       temp=temperature, gm_id=target)
+                        except lookup.OutsideTable:
+                            misses.append(f"{device} {corner} {temperature:g} L {table.lengths[length_index]:g} "
+                                          f"gm/ID {target:.3g}")
+    assert misses == []
+
+
 def test_second_call_loads_from_the_cache(tmp_path):
     print("with the table built, jelsa tables runs no ngspice sweep and reports the cached table")
     built_table("g5v0d10v5")
@@ -755,10 +817,13 @@ def test_fingers_scale_exactly(tmp_path):
     assert float(found[1]) == pytest.approx(expected, rel=2e-3)
 
 
-@pytest.mark.parametrize("change", [dict(noise_vgs=(1.0, 1.01)), dict(noise_vds=1.55)])
-def test_noise_points_off_the_grid_fail(change):
+@pytest.mark.parametrize("change, message", [
+    (dict(noise_vgs=(1.0, 1.01)), "not on the"), (dict(noise_vds=1.55), "not on the"),
+    (dict(noise_vgs=(1.0,)), "two or more"), (dict(noise_vgs=(1.5, 1.0)), "rising"), (dict(noise_vgs=()), "two or more"),
+])
+def test_bad_noise_points_fail(change, message):
     print(f"a family with {change} is refused before any run")
-    with pytest.raises(tables.TablesError, match="not on the"):
+    with pytest.raises(tables.TablesError, match=message):
         dataclasses.replace(tables.FAMILIES["g5v0d10v5"], **change).check()
     tables.FAMILIES["g5v0d10v5"].check()
     tables.FAMILIES["01v8"].check()

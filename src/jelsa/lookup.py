@@ -155,34 +155,24 @@ class Table:
         return point.value(name)
 
     def _noise(self, point, name, noise, curves, temperature, where):
-        # Normalise the noise points by gm, so that gamma and the gate-referred flicker density can be
-        # read against gm/ID, which moves far less between the coarse points than the densities do
+        # Normalise the noise points by gm, and read gamma and the gate-referred flicker density
+        # against VGS, along which they change smoothly and which is single-valued, unlike gm/ID
         kelvin = self.temperatures[temperature] + 273.15
-        gm_points, id_points = [], []
-        for gate in self.noise_vgs:
-            column = int(np.argmin(np.abs(self.vgs - gate)))
-            gm_points.append(float(curves[tables.QUANTITIES.index("gm"), column]))
-            id_points.append(float(curves[tables.QUANTITIES.index("id"), column]))
-        gm_points, id_points = np.array(gm_points), np.array(id_points)
+        columns = [int(np.argmin(np.abs(self.vgs - gate))) for gate in self.noise_vgs]
+        gm_points = np.array([float(curves[tables.QUANTITIES.index("gm"), column]) for column in columns])
         thermal = noise[0, :, -1] - noise[1, :, -1]
         flicker = noise[1, :, 0]
-        gamma = thermal / (4 * BOLTZMANN * kelvin * gm_points)
-        svg = flicker / gm_points ** 2
-        ratio = gm_points / id_points
-
-        # Keep the points at and above the gm/ID peak, where gm/ID falls as VGS rises
-        usable = np.nonzero((id_points > 0) & (gm_points > 0))[0]
+        usable = np.nonzero((gm_points > 0) & (thermal > 0) & (flicker > 0))[0]
         if usable.size < 2:
             raise OutsideTable(f"the noise points of {where} hold no conducting bias")
-        peak = usable[np.argmax(ratio[usable])]
-        usable = usable[usable >= peak]
-        x = ratio[usable][::-1]
-        target = point.gm / point.id
-        if usable.size < 2 or not np.all(np.diff(x) > 0) or not x[0] <= target <= x[-1]:
-            raise OutsideTable(f"gm/ID {target:.3g} S/A is outside the noise points of {where} "
-                               f"({x[0]:.3g} to {x[-1]:.3g} S/A)")
-        gamma_at = float(np.interp(target, x, gamma[usable][::-1]))
-        svg_at = float(np.exp(np.interp(target, x, np.log(svg[usable][::-1]))))
+        gates = self.noise_vgs[usable]
+        if not gates[0] - 1e-9 <= point.vgs <= gates[-1] + 1e-9:
+            raise OutsideTable(f"VGS {point.vgs:.3f} V (gm/ID {point.gm / point.id:.3g} S/A) is outside the noise "
+                               f"points of {where} ({gates[0]:g} to {gates[-1]:g} V)")
+        gamma = thermal[usable] / (4 * BOLTZMANN * kelvin * gm_points[usable])
+        svg = flicker[usable] / gm_points[usable] ** 2
+        gamma_at = float(np.interp(point.vgs, gates, gamma))
+        svg_at = float(np.exp(np.interp(point.vgs, gates, np.log(svg))))
         return {
             "gamma": gamma_at,
             "svg_flicker": svg_at,
@@ -230,26 +220,27 @@ class _Curve:
         gm = np.asarray(self.curves[tables.QUANTITIES.index("gm")], dtype=float)
         current = np.asarray(self.curves[tables.QUANTITIES.index("id")], dtype=float)
 
-        # Search above the gm/ID peak, from the top of the last stretch of leakage-level currents up
+        # Ignore the leakage-level currents at the bottom of the sweep
         conducting = current > 1e-12 * max(float(current.max()), 1e-30)
         if not conducting[-1]:
             raise OutsideTable(f"{where} does not conduct at the top of the sweep")
         start = int(np.nonzero(~conducting)[0][-1]) + 1 if not conducting.all() else 0
         ratio = np.zeros_like(gm)
         ratio[start:] = gm[start:] / current[start:]
-        peak = start + int(np.argmax(ratio[start:]))
-        if not math.isfinite(target) or not ratio[-1] <= target <= ratio[peak]:
+        highest = float(ratio[start:].max())
+        if not math.isfinite(target) or not ratio[-1] <= target <= highest:
             raise OutsideTable(f"gm/ID {target:g} S/A is outside the table for {where} "
-                               f"({ratio[-1]:.3g} to {ratio[peak]:.3g} S/A)")
-        above = peak + int(np.argmax(ratio[peak:] <= target))
-        if above == peak:
-            return float(self.axis[peak])
+                               f"({ratio[-1]:.3g} to {highest:.3g} S/A)")
 
-        # Bisect between the two grid points on the interpolated gm and ID
-        low, high = float(self.axis[above - 1]), float(self.axis[above])
+        # Take the crossing at the highest VGS, because gm/ID can rise again below a kink at picoamp
+        # currents, and bisect between its two grid points on the interpolated gm and ID
+        below = int(np.nonzero(ratio[start:] >= target)[0][-1]) + start
+        if below == len(ratio) - 1:
+            return float(self.axis[-1])
+        low, high = float(self.axis[below]), float(self.axis[below + 1])
         for _ in range(60):
             middle = 0.5 * (low + high)
-            if self.value("gm", middle) / self.value("id", middle) > target:
+            if self.value("gm", middle) / self.value("id", middle) >= target:
                 low = middle
             else:
                 high = middle

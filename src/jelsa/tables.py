@@ -58,8 +58,10 @@ class Family:
         return np.round(start + step * np.arange(count), 9)
 
     def check(self):
-        """The noise points must lie on the sweep grid, because their gm/ID is read from it."""
+        """The noise points must rise and lie on the sweep grid, because their gm is read from it."""
         vgs, vds = self.axis("vgs"), self.axis("vds")
+        if len(self.noise_vgs) < 2 or list(self.noise_vgs) != sorted(set(self.noise_vgs)):
+            raise TablesError(f"the noise VGS points of {self.name} must be two or more, rising")
         for gate in self.noise_vgs:
             if np.min(np.abs(vgs - gate)) > 1e-9:
                 raise TablesError(f"noise VGS {gate:g} V of {self.name} is not on the VGS grid")
@@ -78,7 +80,7 @@ FAMILIES = {
         vgs=(0.0, 3.6, 0.025),
         vds=(0.0, 3.6, 0.1),
         vsb=(0.0, 2.5, 0.5),
-        noise_vgs=(0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0),
+        noise_vgs=(0.3, 0.45, 0.6, 0.8, 1.0, 1.2, 1.5, 2.0, 2.5, 3.0),
         noise_vds=1.5,
     ),
     "01v8": Family(
@@ -89,7 +91,7 @@ FAMILIES = {
         vgs=(0.0, 2.0, 0.025),
         vds=(0.0, 2.0, 0.1),
         vsb=(0.0, 1.0, 0.5),
-        noise_vgs=(0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.4, 1.8),
+        noise_vgs=(0.1, 0.2, 0.3, 0.4, 0.5, 0.6, 0.8, 1.0, 1.4, 1.8),
         noise_vds=0.9,
     ),
 }

@@ -44,7 +44,7 @@ make test
 | VGS | 0 to 3.6 V in 25 mV steps | 0 to 2.0 V in 25 mV steps |
 | VDS | 0 to 3.6 V in 100 mV steps | 0 to 2.0 V in 100 mV steps |
 | VSB | 0 to 2.5 V in 0.5 V steps | 0 to 1.0 V in 0.5 V steps |
-| noise points | VGS 0.6 to 3.0 V (8 values) at VDS 1.5 V | VGS 0.3 to 1.8 V (8 values) at VDS 0.9 V |
+| noise points | VGS 0.3 to 3.0 V (10 values) at VDS 1.5 V | VGS 0.1 to 1.8 V (10 values) at VDS 0.9 V |
 
 Each point holds ID, gm, gds, gmb, cgg, cgs, cgd, cdd, vth and vdsat of one finger, with PMOS currents and voltages as magnitudes. BSIM4 reports the overlap capacitances apart, so they are added to cgg, cgs, cgd and cdd, and cdd also includes the drain junction. The noise runs give the thermal and flicker drain-current densities from 1 Hz to 1 GHz at every length and body bias. The noise points are set by VGS, and their gm/ID spans weak to strong inversion at every corner.
 
@@ -78,24 +78,24 @@ A lookup takes one of `vgs` and `gm_id` (S/A) and returns a quantity or the rati
 | sid_thermal, sid_flicker | drain-current noise in A^2/Hz, the flicker density at 1 Hz |
 | gamma, svg_flicker | sid_thermal / (4kT gm), and the gate-referred flicker density at 1 Hz in V^2/Hz |
 
-Between grid points the lookup is linear in temperature, length, VSB and VDS and a cubic Hermite along VGS, on the logarithm wherever the values are positive. A `gm_id` lookup solves for VGS above the gm/ID peak. A point outside the grid raises `OutsideTable` with the axis and its range. The noise figures are tabulated at the noise VDS only and take no `vds`. Between the noise points they are read against gm/ID as gamma and as the gate-referred flicker density.
+Between grid points the lookup is linear in temperature, length, VSB and VDS and a cubic Hermite along VGS, on the logarithm wherever the values are positive. A `gm_id` lookup takes the crossing at the highest VGS, because in some bins gm/ID rises again below a kink at picoampere currents. A point outside the grid raises `OutsideTable` with the axis and its range. The noise figures are tabulated at the noise VDS only and take no `vds`. Between the noise points they are read as gamma and as the gate-referred flicker density, linearly in VGS (on the logarithm for the flicker density), and then scaled by the gm of the lookup. They cover gm/ID from strong inversion down to currents of 20 nA a finger at every corner (test_noise_points_reach_weak_inversion).
 
-Note that the kit's thermal noise model (BSIM4 tnoiMod 1) gives about 2.1 times 4kT (2/3) gm for nfet_g5v0d10v5 in strong inversion and about 0.86 times for pfet_g5v0d10v5, so use the tabulated gamma rather than 2/3 (test_thermal_noise_against_the_model_formula, tt, 27 °C, L 4 um, gm/ID 5 S/A).
+Note that the kit's thermal noise model (BSIM4 tnoiMod 1) gives about 2.1 times 4kT (2/3) gm for nfet_g5v0d10v5 in strong inversion and about 0.88 times for pfet_g5v0d10v5, so use the tabulated gamma rather than 2/3 (test_thermal_noise_against_the_model_formula, tt, 27 °C, L 4 um, gm/ID 5 S/A).
 
 ### Sweep time
 
-These times were measured on this 8-core machine with the commands shown, each on an empty cache. The naive runs use the same decks, one per length, corner and temperature, and parse their results as the sweep does.
+These times were measured on this 8-core machine with the commands shown, each on an empty cache, one after the other. The naive runs use the same decks, one per length, corner and temperature, and parse their results as the sweep does.
 
 | run | command | wall time | CPU-minutes |
 | --- | --- | --- | --- |
-| g5v0d10v5 table, 8 cores | `jelsa tables --kit sky130A --devices g5v0d10v5` | 54.5 s | 4.2 |
-| g5v0d10v5 table, 2 cores (`taskset -c 0,1`) | the same | 172 s | 4.5 |
-| 01v8 table, 8 cores | `jelsa tables --kit sky130A --devices 01v8` | 5.0 s | 0.3 |
-| second call, cached | `jelsa tables --kit sky130A --devices g5v0d10v5` | 0.7 s | |
-| naive way, `.lib` on the combined library, 120 runs | `python -m jelsa.tabletiming --loader lib` | 171.7 s | 21.7 |
-| naive way, the corner's model files included, 120 runs | `python -m jelsa.tabletiming --loader include` | 33.6 s | 4.2 |
+| g5v0d10v5 table, 8 cores | `jelsa tables --kit sky130A --devices g5v0d10v5` | 65.6 s | 5.1 |
+| g5v0d10v5 table, 2 cores | `taskset -c 0,1 jelsa tables --kit sky130A --devices g5v0d10v5` | 149.5 s | 4.1 |
+| 01v8 table, 8 cores | `jelsa tables --kit sky130A --devices 01v8` | 5.2 s | 0.4 |
+| second call, cached | `jelsa tables --kit sky130A --devices g5v0d10v5` | 0.6 to 1.1 s | |
+| naive way, `.lib` on the combined library, 120 runs | `python -m jelsa.tabletiming --loader lib` | 167.2 s | 21.0 |
+| naive way, the corner's model files included, 120 runs | `python -m jelsa.tabletiming --loader include` | 30.7 s | 4.0 |
 
-The sweep is under 60 s on 8 cores. Against the naive way with the kit's `.lib` loading it takes 5.2 times fewer CPU-minutes but only 3.2 times less wall time, because five corner runs use five of the eight cores. Against naive runs that include the model files directly, one run per corner saves nothing. A load then costs about 0.3 s, the sweep is device evaluation, and 120 small runs share eight cores better than five large ones. The goal of a sweep at least 5 times faster than the naive way is therefore met only in CPU time and only against `.lib` loading.
+The time of one sweep moves with the load on the host. Seven sweeps of g5v0d10v5 on 8 cores on the same day (the first three with eight noise points, the others with ten) took 49.5 s to 69.8 s, so the goal of 60 s on 8 cores is met in some runs and missed in others. Against the naive way with the kit's `.lib` loading, the sweep above takes 4.1 times fewer CPU-minutes and 2.5 times less wall time, so the goal of a sweep at least 5 times faster is not met. Against naive runs that include the model files directly, one run per corner saves nothing. A model load then costs about 0.3 s, and the sweep is device evaluation and the saving of the device figures. The cost of saving the device figures grows faster than the number of devices in a deck, so 120 small runs spend less CPU time than five large ones, and they also share eight cores better.
 
 ## Tools
 
@@ -143,6 +143,6 @@ CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the 
 | signoff csa | under 0.1 | 1 s |
 | whole .ci/run | 29.1 | 5.8 min |
 
-The serial path (the tables, the netlists and layout, pytest, the longest bench run and the fault builds) is about 4 minutes, so the serial path plus half the CPU-minutes is about 18.5 minutes, within the 45-minute rule. On 2 cores the g5v0d10v5 sweep alone takes 172 s (see Sweep time). The fault builds run `make all` again, which loads the tables from the cache. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
+The serial path (the tables, the netlists and layout, pytest, the longest bench run and the fault builds) is about 4 minutes, so the serial path plus half the CPU-minutes is about 18.5 minutes, within the 45-minute rule. On 2 cores the g5v0d10v5 sweep alone takes about 150 s (see Sweep time). The fault builds run `make all` again, which loads the tables from the cache. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
 
 The static noise case (bench comparator_static) is not run in CI. It costs about 13 CPU-minutes for one corner, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
