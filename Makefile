@@ -6,7 +6,7 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
 BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static
 
-.PHONY: all tables netlists layout test pytest check-guard-ring signoff clean
+.PHONY: all tables netlists layout test pytest check-guard-ring check-shaping signoff clean
 
 all: tables netlists layout
 
@@ -34,7 +34,7 @@ build/gds/comparator.gds: layout/comparator.tcl layout/lib.tcl sizing/comparator
 	@echo "wrote $@"
 
 # Tests and sign-off
-test: all pytest check-guard-ring signoff
+test: all pytest test-rtl check-guard-ring check-shaping signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
@@ -42,9 +42,33 @@ pytest:
 check-guard-ring: build/gds/comparator.gds
 	PYTHONPATH=src $(PYTHON) -m jelsa.guardring build/gds/comparator.gds --cell comparator
 
+# Hold the model's shaping gain on the fixture weights to the sfdr_gain row
+check-shaping:
+	PYTHONPATH=src $(PYTHON) -m jelsa.shapingcheck
+
+# Write the control's test vectors from the model
+build/rtl/vectors.txt: sizing/dac.json $(wildcard src/jelsa/*.py)
+	PYTHONPATH=src $(PYTHON) -m jelsa model --vectors $@
+
+# Run the SAR and EF control against the model's vectors
+RTL_VECTORS ?= build/rtl/vectors.txt
+
+# The comparator decides 12 ns after CLKC rises, and in a second run 17.5 ns after it, so that a
+# control reading the decision before the end of the evaluate window fails
+RTL_TDEC := 12 17.5
+
+.PHONY: test-rtl
+test-rtl: $(RTL_TDEC:%=build/rtl/tb_sar_ef_ctrl_%.vvp) $(RTL_VECTORS)
+	for tdec in $(RTL_TDEC); do vvp -n build/rtl/tb_sar_ef_ctrl_$$tdec.vvp +vectors=$(RTL_VECTORS) || exit 1; done
+
+build/rtl/tb_sar_ef_ctrl_%.vvp: rtl/sar_ef_ctrl.v rtl/tb_sar_ef_ctrl.v sizing/dac.json src/jelsa/rtlparams.py
+	@mkdir -p build/rtl
+	flags=$$(PYTHONPATH=src $(PYTHON) -m jelsa.rtlparams sizing/dac.json --top tb_sar_ef_ctrl) && \
+	iverilog -g2012 -Wall $$flags -Ptb_sar_ef_ctrl.TDEC=$* -s tb_sar_ef_ctrl -o $@ rtl/sar_ef_ctrl.v rtl/tb_sar_ef_ctrl.v
+
 signoff: all
 	signoff run signoff/adc_core.toml
 	signoff run signoff/csa.toml
 
 clean:
-	rm -rf build/xschem build/gds build/layout build/signoff build/extracted
+	rm -rf build/xschem build/gds build/layout build/signoff build/extracted build/rtl

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table lists every finding of the plan's design review (the document "Design review of the architecture") with its severity, the fix that the plan adopted and the test or run that covers it in this repository now. Only the comparator cell is built so far, so a finding whose part comes later reads "not built yet", followed by the check that the plan names for it.
+This table lists every finding of the plan's design review (the document "Design review of the architecture") with its severity, the fix that the plan adopted and the test or run that covers it in this repository now. The comparator cell, the gm/ID tables and the behavioural model are built so far, so a finding whose part comes later reads "not built yet", followed by the check that the plan names for it.
 
 Findings of the design review
 -----------------------------
@@ -54,7 +54,7 @@ Findings of the design review
      - The weight reader maps MIM devices by net name, but rc extraction splits nets into NET__* pieces. Unmapped units would drop without an error and bend the sfdr_gain figure.
      - medium
      - The reader merges NET__* pieces, and it fails on an unmapped MIM device or on a unit count that differs from the sizing JSON.
-     - Not built yet. The plan covers it with pytest cases in tests/cases for a split-net netlist, a garbled netlist and a missing unit.
+     - The reader of ``jelsa model`` (src/jelsa/model.py) merges every NET__* piece and resistor-joined name into its net. It fails on a MIM device that maps to no bit, on a unit count that differs from the sizing JSON, on a unit of another size and on a line it can't read. tests/test_model.py reads the cases in tests/cases (dac_extracted_rc.spice gives the same weights as dac_extracted.spice, and dac_missing_unit, dac_garbled and dac_unmapped fail). tests/test_mim_extraction.py reads a small MIM array drawn in Magic and extracted by signoff with c and rc parasitics.
    * - R9
      - On 2 cores, about 130 CPU-minutes put CI at 65 to 80 minutes, over the 60-minute limit. ef_carry alone takes about 13 minutes of serial time.
      - high
@@ -64,7 +64,7 @@ Findings of the design review
      - The sizing rule for C_u picks 3.5 fF to 7 fF. With a 1,024- or 4,096-point FFT, or with harmonics out of band, the median shaping gain falls below 10 dB, so the figure depended on the measurement.
      - high
      - The SFDR measurement is fixed at 16,384 coherent conversions, input bin 47, -6.5 dBFS and the largest in-band spur. C_u stays below the ceiling where the median gain falls under 15 dB.
-     - Not built yet. The plan covers it with the sfdr_gain row and a pytest hand case of the SFDR routine with two tones of known level.
+     - The measurement of ``jelsa model`` is fixed in the code (16,384 conversions, bin 47, -6.5 dBFS, OSR 16, no window), and the command has no option that changes it. tests/test_model.py holds the SFDR routine to a two-tone hand case, to spurs beside the signal in both orders, and to spurs just above and below the signal level. The sfdr_gain row waits for the DAC cell and its shaping bench, and the ceiling on C_u for ``jelsa size dac``.
    * - R11
      - At 1x1 um units the LSB shrinks to 0.8 mV. The 0.35 mV of comparator noise is then 0.44 LSB, and the SNDR falls to 73 dB.
      - medium
@@ -74,7 +74,7 @@ Findings of the design review
      - Parasitic capacitance on S makes the sub-array weigh less than one main unit. The code gaps that result leave a residue (up to 7 LSB at 30 fF) that is not shaped.
      - medium
      - The bridge is sized for about 3 % sub-array redundancy over the worst extracted parasitic.
-     - Not built yet. The plan covers it with the behavioural model on extracted weights (sfdr_gain, sndr) and the conversion_codes row.
+     - ``jelsa model`` prints the sub-array redundancy of its draws (sub_redundancy_pct and its least value), and tests/test_model.py holds it to the charge algebra of the bridge. The first-cut sizing/dac.json gives 2.7 % nominal and 2.4 % at the least of 40 draws (``jelsa model --mc 40``). The bridge sizing over the worst extracted parasitic waits for ``jelsa size dac`` and the DAC layout, and the conversion_codes row for the core.
 
 Cases from a second review of the plan
 --------------------------------------

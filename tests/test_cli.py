@@ -12,7 +12,6 @@ UNBUILT = [
     ("size dac", ["size", "dac", "--bits", "12", "--ef-order", "1", "--osr", "16"]),
     ("size comparator", ["size", "comparator", "--noise", "0.35m", "--tdec", "15n"]),
     ("size csa", ["size", "csa", "--cdet", "5p", "--tpeak", "1u"]),
-    ("model", ["model", "--mc", "40", "--weights", "extracted"]),
     ("check", ["check"]),
 ]
 

@@ -4,7 +4,7 @@ import argparse
 import importlib
 import sys
 
-from jelsa import __version__, tables
+from jelsa import __version__, model, tables
 
 # Map commands that parse their own arguments to their modules
 DISPATCHED = {
@@ -70,10 +70,9 @@ def build_parser():
     csa.set_defaults(handler=not_built("size csa"))
 
     # Add the model command
-    model = commands.add_parser("model", help="run the SAR ADC model with error feedback")
-    model.add_argument("--mc", type=int, metavar="DRAWS", help="number of Monte Carlo draws")
-    model.add_argument("--weights", metavar="SOURCE", help="capacitor weights, for example extracted")
-    model.set_defaults(handler=not_built("model"))
+    model_parser = commands.add_parser("model", help="run the SAR ADC model with error feedback")
+    model.add_arguments(model_parser)
+    model_parser.set_defaults(handler=model.run)
 
     # Add the check command
     check = commands.add_parser("check", help="print the signoff verdict and table")

@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. The rest of the analog core, the CSA and the `jelsa` commands size, model and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
@@ -31,7 +31,7 @@ make
 make test
 ```
 
-`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem and draws the Magic layout into build/gds. `make test` builds the same targets first, then runs pytest, the project's guard-ring check on the comparator GDS and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
+`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem and draws the Magic layout into build/gds. `make test` builds the same targets first, then runs pytest, the Icarus testbench of the control (`make test-rtl`), the project's guard-ring check on the comparator GDS, the shaping check of the model on fixture weights (`make check-shaping`) and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
 
 ## gm/ID tables
 
@@ -97,6 +97,106 @@ These times were measured on this 8-core machine with the commands shown, each o
 
 The time of one sweep moves with the load on the host. Seven sweeps of g5v0d10v5 on 8 cores on the same day (the first three with eight noise points, the others with ten) took 49.5 s to 69.8 s, so the goal of 60 s on 8 cores is met in some runs and missed in others. Against the naive way with the kit's `.lib` loading, the sweep above takes 4.1 times fewer CPU-minutes and 2.5 times less wall time, so the goal of a sweep at least 5 times faster is not met. Against naive runs that include the model files directly, one run per corner saves nothing. A model load then costs about 0.3 s, and the sweep is device evaluation and the saving of the device figures. The cost of saving the device figures grows faster than the number of devices in a deck, so 120 small runs spend less CPU time than five large ones, and they also share eight cores better.
 
+## Behavioural model
+
+`jelsa model` is a numpy model of the SAR ADC with first-order EF MES. The LSB capacitors keep the previous conversion's connections through sampling and move to VCM in a separate reset step, so the comparator converts V_i(n) + DAC_LSB(n-1), and the output D_o(n) = D(n) - D_LSB(n-1) is built with ideal binary weights. The mismatch error then reaches the output as E_tot(n) = E(n-1) - E(n), a first-order zero at DC.
+
+The DAC is modelled as the plan's split array on both sides. Each side has two floating nodes, the top plate and the sub-array node S, and the model solves their charge equations with every capacitor that the sizing or the extraction gives: the main array (bits 6 to 11), the bridge, the sub-array (bits 0 to 5) with its termination unit at VCM, the fixed capacitor C_S to VSSA and the parasitics on both nodes. A bit's weight is the step that its bottom plates give the differential residue, so the attenuation by the top-plate parasitic and any coupling from a bottom plate straight to the top plate are part of it. The MSB is the reference: the full scale is twice its weight, and E(n) is the sum over bits 0 to 10 of each decision times its weight error. Each conversion adds kT/C noise of both top plates and both S nodes at the sampling instant, and comparator noise and offset at every decision. E_tot(n) is computed as D_o(n) - V_i(n) + q(n) from the final residue q(n) of the conversion, and tests/test_model.py holds it equal to E(n-1) - E(n).
+
+```
+jelsa model --mc 40                            # weights of sizing/dac.json
+jelsa model --mc 40 --weights extracted        # weights of $SIGNOFF_NETLIST or build/extracted/dac.spice
+jelsa model --vectors build/rtl/vectors.txt    # decisions and codes for the control's testbench
+```
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--mc N` | 40 | Monte Carlo draws of unit mismatch, each run with shaping on and off |
+| `--weights` | nominal | `nominal` from the sizing JSON, `extracted` from a netlist |
+| `--sizing` | sizing/dac.json | the DAC sizing |
+| `--netlist`, `--cell` | $SIGNOFF_NETLIST, dac | the extracted netlist and its subcircuit |
+| `--cap` | $SIGNOFF_CAP, else nom | the MIM corner (nom, high or low) of the kit's parameters |
+| `--temp` | $SIGNOFF_TEMP, else 27 | temperature of the kT/C noise, in °C |
+| `--noise-uv`, `--offset-uv` | from the sizing | comparator noise and offset |
+| `--seed` | 1 | seed of the mismatch and noise draws |
+
+Every MIM device gets its own draw with the sigma of the kit's model, 0.47 %/sqrt(area in um2) over the drawn size grown by 0.15 um (mismatch.pct_um in the sizing JSON), so a bit of n units varies as n independent units. The draws take a fixed seed and repeat exactly.
+
+The measurement is fixed, because the gain depends on it: 16,384 coherent conversions of a sine at bin 47 and -6.5 dBFS, OSR 16 (bins 1 to 512), no window, and the largest in-band bin other than DC and the signal as the spur. The command prints one `name = number` line per figure, and a progress line on stderr for every 1,024 conversions.
+
+| figure | meaning |
+| --- | --- |
+| sfdr_on_db, sfdr_off_db | median in-band SFDR with shaping on and off |
+| sfdr_gain_db, sfdr_gain_min_db | median and least of the per-draw SFDR difference |
+| sndr_db, sndr_off_db | median in-band SNDR with shaping on and off |
+| etot_inband_db | median in-band power of E_tot over that of E, with shaping on |
+| overloads_on, overloads_off | conversions whose effective input left the range |
+| full_scale_v, lsb_uv, ktc_uv | differential full scale (peak), LSB and sampled noise |
+| sub_redundancy_pct, sub_redundancy_min_pct | weight of the sub-array plus one LSB over one main unit, minus one |
+| sub_swing_v | largest swing of node S from VCM that the codes allow (LSB bits from +1 to -1, MSB one step) |
+| dummies | MIM devices that touch neither floating node |
+
+A conversion overloads when its effective input, V_i(n) + DAC_LSB(n-1) plus the offset, lies beyond the largest value that the weights can cancel. Such conversions are counted and printed, and a line on stderr names them. They are never clipped. With shaping on the usable input is half of full scale, and Because the LSB part of a code never exceeds the weights of bits 0 to 10, an input 0.25 LSB inside it can't overload, and tests/test_model.py shows this after the worst history (a code whose LSB part is largest with the same sign) and in random sequences. Inputs 2 LSB past it overload after such a code.
+
+With shaping off, the LSB capacitors move to VCM at the start of sampling and D_o(n) = D(n).
+
+### Weights from an extracted netlist
+
+With `--weights extracted` the model reads a flat netlist in the form that `signoff extract` writes. It joins the pieces of a net that resistance extraction makes (NET__*) and names joined by wiring resistors, and then maps every cap_mim_m3_1 device by the nets of its two plates.
+
+| plates | part |
+| --- | --- |
+| top plate and BP/BN of bits 6 to 11 | a unit of that bit |
+| node S and BP/BN of bits 0 to 5 | a unit of that bit |
+| node S and VCM | the termination unit |
+| top plate and node S | the bridge |
+| node S and VSSA | C_S |
+| neither floating node | an edge dummy |
+
+The net names come from the sizing JSON (nets: TOPP and TOPN, SUBP and SUBN, BP{bit} and BN{bit}, VCM, VSSA). The reader stops with a message that names the file and line when a MIM device touching a floating node maps to no part, when a part's device count differs from the sizing, when a unit is not the sizing's unit size, when two of these nets are joined by wiring resistors, and on any line that it can't read. Wiring capacitors add to the part between their nets, so a capacitor from a bottom plate to the top plate adds to that bit's weight. Capacitance of the transistors (switch junctions and the comparator input) is not in the extraction's capacitors, so the sizing's parasitics_ff.devices estimate is added to both floating nodes.
+
+Note that the model takes every net other than the floating nodes and the bottom plates as static. Coupling from a driver or level-shifter net that moves with a bit is counted as a load, not as a weight, and only the transistor-level conversion bench sees it. Magic also reports some wiring capacitance between the two plates of a MIM device (0.51 fF for a lone 2x2 um unit in tests/cases/mim_split), which the reader adds to the device's own value, and part of it may repeat the fringe that the kit's 0.15 um growth already holds.
+
+### Figures of the first-cut sizing
+
+sizing/dac.json is a first cut by hand from the plan (2x2 um units, bridge 2.97x2.97 um for about 3 % sub-array redundancy over 10 fF on S, C_S 17.05x17.05 um, comparator noise 250 uV) until `jelsa size dac` writes it. On the fixture netlist tests/cases/dac_extracted.spice, which holds that sizing's array, `jelsa model --mc 40 --weights extracted --netlist tests/cases/dac_extracted.spice --sizing tests/cases/dac_sizing.json` printed:
+
+| figure | value |
+| --- | --- |
+| sfdr_on_db, sfdr_off_db | 95.3 dB, 74.6 dB |
+| sfdr_gain_db (least of 40) | 20.3 dB (12.6 dB) |
+| sndr_db | 76.7 dB |
+| etot_inband_db | -18.7 dB |
+| full_scale_v, lsb_uv, ktc_uv (27 °C) | 2.139 V, 1044 uV, 109.5 uV |
+| sub_redundancy_pct (least of 40) | 2.74 % (2.37 %) |
+| sub_swing_v | 1.23 V |
+
+The same command pinned to one core (`taskset -c 0`) took 4.2 to 4.6 s of wall time and the same of CPU time in three runs on this 8-core machine, against the goal of 10 s for 40 draws of both modes.
+
+## SAR and EF control
+
+rtl/sar_ef_ctrl.v is the SAR and EF control in one Verilog module on the 200 MHz clock. Its phase lengths are parameters, and the Makefile takes them from the timing of sizing/dac.json through `python -m jelsa.rtlparams`.
+
+| phase | cycles (sizing/dac.json) | what happens |
+| --- | --- | --- |
+| sampling | 10 | SAMPLE and SUBRST high, the MSB at VCM, the LSB bits at the previous decisions (at VCM with shaping off) |
+| reset | 4 | SAMPLE and SUBRST fall, and one cycle later the LSB bits move to VCM |
+| evaluate, each of 12 bits | 4 | CLKC high, the decision is registered at the edge that ends the window |
+| settle, each of 11 bits | 3 | CLKC low, the decided bit drives its capacitors |
+| output | 5 | bit 0 is set, D_o is written and DVALID pulses for one cycle |
+
+| port | direction | use |
+| --- | --- | --- |
+| clk, rst_n | in | 200 MHz clock, reset (low) |
+| ef_on | in | shaping on, read at the start of each conversion |
+| outp, outn | in | comparator decision (outp high for a positive residue) |
+| sample, subrst, clkc | out | sampling phase, node S held at VCM, comparator clock |
+| p[11:0], n[11:0] | out | bit at +1 or -1, neither asserted selects VCM |
+| dout[13:0] | out | D_o, signed, in units of the bit-0 weight (half an LSB) |
+| dvalid | out | dout is new |
+
+`make test-rtl` writes build/rtl/vectors.txt with `jelsa model --vectors` (the sine, MSB steps followed by residues of half an LSB, full-scale steps of opposite sign, the sub-array going from 000000 to 111111 and back, runs of one input, random inputs and overloads, with shaping on and off, 3,018 conversions with the comparator noise of the sizing). The Icarus testbench (rtl/tb_sar_ef_ctrl.v) plays the comparator: it holds its last decision, as the SR latch does, and presents the model's next decision a fixed time after CLKC rises. It checks every cycle of SAMPLE, SUBRST, CLKC, P and N against the phase table and every DOUT bit for bit against the model. It runs twice, with the decision 12 ns and 17.5 ns after CLKC rises, so that a control reading the decision before the end of the window fails. `make test` includes it.
+
 ## Tools
 
 | tool | used for |
@@ -106,7 +206,7 @@ The time of one sweep moves with the load on the host. Seven sweeps of g5v0d10v5
 | Magic | layout, DRC and extraction |
 | netgen | LVS |
 | KLayout | DRC and the guard-ring check (through its Python module) |
-| Icarus Verilog | the SAR and EF control testbench (not built yet) |
+| Icarus Verilog | the SAR and EF control testbench |
 | OpenVAF | the Verilog-A model (not built yet) |
 | `signoff` | the project's sign-off |
 
@@ -120,7 +220,8 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 
 | folder | contents |
 | --- | --- |
-| src/jelsa | the Python package, with the gm/ID tables, the bench post-processing and the guard-ring check |
+| src/jelsa | the Python package, with the gm/ID tables, the behavioural model, the bench post-processing and the guard-ring check |
+| rtl | the SAR and EF control and its Icarus testbench |
 | sizing | the committed sizing JSON, read by the schematics and the layout generators |
 | xschem | schematics, symbol, testbenches, their generator scripts and xschemrc |
 | layout | Magic Tcl generators |
