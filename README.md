@@ -231,19 +231,21 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes. The figures below were measured on an 8-core machine. The table and whole-run rows come from a .ci/run on a clean clone with an empty HOME in the tables issue, and the pytest row from pytest timed alone in that clone afterwards. The other rows come from the comparator issue, each stage timed alone with `time`.
+CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes. The figures below were measured on an 8-core machine. The table row comes from a .ci/run on a clean clone with an empty HOME in the tables issue. The whole-run row comes from the same kind of run in the model issue, and the pytest, Icarus and shaping-check rows from those stages timed alone with `time` in the working tree afterwards (the Icarus row with its build and vectors). The other rows come from the comparator issue, each stage timed alone with `time`.
 
 | stage | CPU-minutes | wall time on 8 cores |
 | --- | --- | --- |
 | gm/ID tables, both families, empty cache (make tables) | 5.0 | 63 s |
-| pytest | 0.7 | 26 s |
+| pytest | 1.4 | 56 s |
+| Icarus testbench of the control, two runs (make test-rtl) | 0.2 | 11 s |
+| shaping check of the model (make check-shaping) | 0.1 | 5 s |
 | netlists and layout (make netlists layout) | 0.3 | 16 s |
 | signoff adc_core drc, lvs, pex | 0.2 | 11 s |
 | signoff adc_core spec benches (27 noise, 21 decision-time and 9 sampling runs) | 15.0 | 2.2 min |
 | signoff adc_core faults, after the spec check of the same run | about 3 | 45 s |
 | signoff csa | under 0.1 | 1 s |
-| whole .ci/run | 29.1 | 5.8 min |
+| whole .ci/run | 28.3 | 6.1 min |
 
-The serial path (the tables, the netlists and layout, pytest, the longest bench run and the fault builds) is about 4 minutes, so the serial path plus half the CPU-minutes is about 18.5 minutes, within the 45-minute rule. On 2 cores the g5v0d10v5 sweep alone takes about 150 s (see Sweep time). The fault builds run `make all` again, which loads the tables from the cache. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
+The serial path (the tables, the netlists and layout, pytest, the Icarus testbench, the shaping check, the longest bench run and the fault builds) is about 5 minutes, so the serial path plus half the CPU-minutes is about 19 minutes, within the 45-minute rule. On 2 cores the g5v0d10v5 sweep alone takes about 150 s (see Sweep time). The fault builds run `make all` again, which loads the tables from the cache. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
 
 The static noise case (bench comparator_static) is not run in CI. It costs about 13 CPU-minutes for one corner, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
