@@ -68,6 +68,17 @@ proc layout::flush_contacts {} {
     set contacts {}
 }
 
+# Open CELLNAME empty, through a scratch cell so that a cell drawn before can be deleted
+proc layout::empty_cell {scratch cellname} {
+    load $scratch
+    if {[lsearch -exact [cellname list allcells] $cellname] >= 0} {
+        cellname delete $cellname
+    }
+    file delete -force $cellname.mag
+    load $cellname
+    box values 0 0 0 0
+}
+
 proc layout::mcon {x y} {
     centred m1 $x $y 0.115 0.145
     contact mcon $x $y 0.085 0.085
@@ -210,13 +221,7 @@ proc layout::draw_device {cellname device options} {
              viasrc 100 viadrn 100 viagate 100 full_metal 1] $options]
 
     # start from an empty cell, also when a device is drawn again
-    load comparator_scratch
-    if {[lsearch -exact [cellname list allcells] $cellname] >= 0} {
-        cellname delete $cellname
-    }
-    file delete -force $cellname.mag
-    load $cellname
-    box values 0 0 0 0
+    layout::empty_cell comparator_scratch $cellname
     sky130::sky130_fd_pr__${model}_draw $params
     save $cellname
 

@@ -306,6 +306,7 @@ def test_cap_parameters_refuse_a_garbled_file(tmp_path, monkeypatch):
 
 @pytest.mark.parametrize("change, message", [
     (lambda data: data.pop("units"), "missing or malformed field"),
+    (lambda data: data["comparator"].update(offset_uv="none"), "missing or malformed field"),
     (lambda data: data.update(units=[1, 2, 4]), "units must list 12"),
     (lambda data: data.update(units=[1] * 11 + [0]), "positive whole number"),
     (lambda data: data["references"].update(vcm=3.0), "vrefn < vcm < vrefp"),

@@ -69,8 +69,8 @@ def check_sizing(sizing, path="sizing"):
         need(all("{bit}" in pattern for pattern in nets["bottom"]), "nets.bottom patterns must hold {bit}")
         need(isinstance(nets["termination"], str) and isinstance(nets["ground"], str), "nets.termination and nets.ground are net names")
         need(isinstance(sizing["kit"], str), "kit must be a name")
-    except (KeyError, TypeError) as error:
-        raise ModelError(f"{path}: missing or malformed field {error}") from None
+    except (KeyError, TypeError, ValueError) as error:
+        raise ModelError(f"{path}: missing or malformed field ({error})") from None
 
 
 def net_names(sizing, side):

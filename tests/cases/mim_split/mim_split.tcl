@@ -47,13 +47,7 @@ set bottom_stub_margin 0.08
 
 # Draw one device size into its own cell and read back its plates and contacts.
 proc draw_capacitor {cellname w l} {
-    load mim_split_scratch
-    if {[lsearch -exact [cellname list allcells] $cellname] >= 0} {
-        cellname delete $cellname
-    }
-    file delete -force $cellname.mag
-    load $cellname
-    box values 0 0 0 0
+    layout::empty_cell mim_split_scratch $cellname
     sky130::sky130_fd_pr__cap_mim_m3_1_draw [dict merge [sky130::sky130_fd_pr__cap_mim_m3_1_defaults] \
         [dict create w $w l $l]]
     save $cellname
