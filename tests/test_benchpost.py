@@ -2,6 +2,9 @@
 
 import json
 import math
+import re
+import shutil
+from pathlib import Path
 
 import pytest
 
@@ -151,3 +154,86 @@ def test_input_capacitance_is_the_larger_case(tmp_path, monkeypatch, capsys, hel
     assert benchpost.main(["charge"]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if " = " in line)
     assert float(values["cin_ff"]) == pytest.approx(30, rel=1e-3)
+
+
+TDEC_CASES = Path(__file__).parent / "cases" / "tdec"
+
+
+def run_tdec(monkeypatch, folder, case="good"):
+    """Run the tdec post on the good synthetic run with the named case's files laid over it."""
+    for source in (TDEC_CASES / "good", TDEC_CASES / case):
+        for path in source.iterdir():
+            shutil.copy(path, folder / path.name)
+    sizing = folder / "sizing.json"
+    sizing.write_text(json.dumps(SIZING))
+    monkeypatch.setenv("SIGNOFF_DIR", str(folder))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    return benchpost.main(["tdec", "--sizing", str(sizing)])
+
+
+def figures(out):
+    return {name: float(value) for name, value in re.findall(r"(?m)^(\w+) = (\S+)$", out)}
+
+
+def test_tdec_good_run_gives_hand_computed_times(tmp_path, monkeypatch, capsys):
+    print("the synthetic run's edges lie at whole tenths of a ns after each CLKC edge")
+    assert run_tdec(monkeypatch, tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["tdec_after_high_high_latch_ns"] == pytest.approx(2.1)
+    assert values["tdec_after_low_low_latch_ns"] == pytest.approx(1.9)
+    assert values["tdec_after_sampling_low_ns"] == pytest.approx(3.4)
+    assert values["tdec_ns"] == pytest.approx(3.4)
+    assert values["shifter_clkc_ns"] == pytest.approx(0.45)
+    assert values["shifter_sample_ns"] == pytest.approx(0.6)
+    assert values["prediction_error_pct"] == pytest.approx(15)
+
+
+def test_tdec_takes_the_later_output_edge(tmp_path, monkeypatch, capsys):
+    print("decision 9 has OUTP later (3.0 against 2.4 ns), decision 7 has OUTN later (2.6 against 2.0 ns)")
+    assert run_tdec(monkeypatch, tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    assert values["tdec_after_high_low_ns"] == pytest.approx(3.0)
+    assert values["tdec_after_low_high_ns"] == pytest.approx(2.6)
+
+
+@pytest.mark.parametrize("case, says", [
+    ("wrong_decision", "wrong decision"),
+    ("missing_decision", "missing decision"),
+    ("late_decision", "late decision"),
+    ("garbled_wave", "expected 10 numbers"),
+    ("missing_column", "no column ly"),
+    ("overdrive_off_0p11", "-0.8900 mV from the trip point"),
+    ("garbled_search", "garbled line"),
+    ("wrong_bound", "moved the wrong bound"),
+    ("search_open", "did not close"),
+])
+def test_tdec_bad_run_fails(tmp_path, monkeypatch, capsys, case, says):
+    print(f"the case {case} must fail with '{says}'")
+    assert run_tdec(monkeypatch, tmp_path, case) == 1
+    assert says in capsys.readouterr().err
+
+
+def test_tdec_overdrive_just_inside_passes(tmp_path, monkeypatch):
+    print("an overdrive 0.09 mV short of 1 mV is inside the 0.1 mV tolerance")
+    assert run_tdec(monkeypatch, tmp_path, "overdrive_off_0p09") == 0
+
+
+@pytest.mark.parametrize("name", ["run.log", "tdec_wave.txt"])
+def test_tdec_missing_file_fails(tmp_path, monkeypatch, name):
+    for path in (TDEC_CASES / "good").iterdir():
+        shutil.copy(path, tmp_path / path.name)
+    (tmp_path / name).unlink()
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_CORNER", "tt")
+    monkeypatch.setenv("SIGNOFF_VDD", "3.3")
+    assert benchpost.main(["tdec"]) == 1
+
+
+@pytest.mark.parametrize("low_end, high_end", [(1, 1), (0, 0)])
+def test_bracket_end_on_the_wrong_side_fails(low_end, high_end):
+    print("the -5 mV end must decide low and the +5 mV end high")
+    levels = {0: (0.0, 1.8), 1: (1.8, 0.0)}
+    steps = [(0, -5.0, low_end, *levels[low_end]), (1, 5.0, high_end, *levels[high_end])]
+    with pytest.raises(benchpost.BenchError, match="bracket ends"):
+        benchpost.check_search("high", steps, 1.8)
