@@ -29,7 +29,7 @@ Findings of the design review
      - The decision time was measured without the CLKC level shifter, which takes up to 3 ns at sf_cold. A 15 ns comparator then left 2 ns of the 20 ns window.
      - medium
      - The comparator cell contains its clock level shifter and output stage. The decision time runs from the VDDL clock edge.
-     - The comparator cell contains its CLKC level shifter (nfet_01v8 pull-downs, nfet_g5v0d10v5 cascodes with their gates at VDDL and cross-coupled pfet_g5v0d10v5 pull-ups). The bench comparator_tdec measures from the VDDL clock edge at the CLKC port of the cell to the VDDL output at 1 mV, for both polarities, and prints the worse one. The decision_time row holds it at every corner and at VDDA 3.0 V and 3.6 V on the extracted layout. One of the two timed decisions follows a 50 ns sampling phase and the 20 ns reset, and the other follows a saturating 1 V decision of the other sign.
+     - The comparator cell contains its CLKC level shifter (nfet_01v8 pull-downs, nfet_g5v0d10v5 cascodes with their gates at VDDL and cross-coupled pfet_g5v0d10v5 pull-ups). The bench comparator_tdec runs at the operating timing of the SAR control and times each decision from the VDDL clock edge at the CLKC port of the cell, 1 mV past the trip point that follows the decision before it. Where OUTP and OUTN change, the later of the two is taken at VDDL/2, and where they hold, the rising latch output (LX or LY) at VDDA/2. The decision_time row holds the largest at every corner and at VDDA 3.0 V and 3.6 V on the extracted layout. The bench also prints the delays of the CLKC and SAMPLE level shifters (shifter_clkc_ns and shifter_sample_ns).
    * - R4
      - The PMOS half of the VCM transmission gate is off at the slow corners (25 kOhm to GOhm). The switches run at VSB 1.25 V to 1.9 V, outside the table grid of 0 V to 1 V.
      - medium
@@ -137,7 +137,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D3
      - No bench timed the first decision after sampling, when TAIL must climb from 0 V, and the series switch costs tail headroom.
      - medium
-     - The decision-time bench now times a decision after a 50 ns sampling phase and the 20 ns reset. The switch headroom is not measured separately.
+     - The decision-time bench times a decision after a 50 ns sampling phase and the 20 ns reset (tdec_after_sampling_low_ns), 1 mV past the mean trip point. The switch headroom is not measured separately.
    * - D4
      - After layout the decision time roughly doubles, so a schematic-level prediction misses the 25 % prediction row.
      - high
@@ -153,7 +153,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D7
      - Measuring from the trip point is sound, but a 10 mV prior input does not test recovery from a saturating residue, and the offset itself is held by no row.
      - medium
-     - The prior input is now 1 V. The trip point is printed as the stretch row trip_point. The ramp search is kept; a binary search would cost fewer decisions.
+     - The prior input is now 1 V. The ramp search is replaced by a bisection of the trip point after a high and after a low decision, to about 10 uV, inside the one ngspice run of the bench. Their mean is the stretch row trip_point, and their difference is held within 0.1 mV by the own row decision_memory.
    * - D8
      - C6 removes the only check on the noise figure. Two levels at 1.5 sigma about the trip point with 200 decisions each would give about 7 % sigma error, still over the CI budget at about 24 CPU-minutes.
      - medium

@@ -37,43 +37,194 @@ let noise_uv = 1e6*onoise_total/noise1.preamp_gain
 print noise_uv
 .endc"""
 
-# Find the trip point on a slow ramp, then time two decisions 1 mV past it. The first comes after a 50 ns sampling
-# phase and the 20 ns reset, the second 15 ns after a saturating decision of the other sign.
-# The ramp's first rise is looked for after two decisions, so that the power-up state of the SR latch is not taken
-# for one, and a trip point outside the ramp leaves first_high failed.
-TDEC = SUPPLIES + """
+# Operating timing of the SAR control at 200 MHz, in ns
+SAMPLE_HIGH, RESET, HIGH, LOW, OUTPUT, EDGE, INPUT_DELAY = 50, 20, 20, 15, 25, 0.1, 1
+
+# The timing run. S is saturating, d lies 1 mV past the trip point of the decision before it, so that d+ and d- each
+# follow S+, S-, d+ and d-. The last d follows a sampling phase and lies 1 mV past the mean trip point.
+# Two saturating decisions come first, because a conversion started from the operating point moved the next trip
+# point by about 0.25 mV at ff_cold. Decisions 2 to 5 are also the search's: S+ and the test after high, then S- and
+# the test after low.
+PLAN = ["S-", "S+", "sample", "S+", "d+", "sample", "S-", "d-", "d-", "d+", "d+", "d-", "S+", "d-", "S-", "d+",
+        "sample", "d-"]
+SEARCH_FIRST, SEARCH_SLOTS = 2, 4
+
+
+def timeline():
+    """SAMPLE and CLKC rising edges of the plan, and its end, in ns."""
+    samples, rises, now = [5], [], 5 + SAMPLE_HIGH + RESET
+    for entry in PLAN:
+        if entry == "sample":
+            now += OUTPUT - LOW
+            samples.append(now)
+            now += SAMPLE_HIGH + RESET
+        else:
+            rises.append(now)
+            now += HIGH + LOW
+    return samples, rises, now
+
+
+def pulses(starts, width, level):
+    points = ["0 0"]
+    for start in starts:
+        points.append(f"{start}n 0 {start + EDGE:g}n {level} {start + width:g}n {level} {start + width + EDGE:g}n 0")
+    return f"pwl({' '.join(points)})"
+
+
+def input_pwl(side):
+    """Each slot's differential input, stepped 1 ns after the CLKC edge that ends the slot before."""
+    def level(slot):
+        return f"{{vcm{side}in{slot}/2}}"
+
+    points = [f"0 {level(0)}"]
+    for slot, rise in enumerate(RISES[:-1], 1):
+        start = rise + HIGH + INPUT_DELAY
+        points.append(f"{start}n {level(slot - 1)} {start + EDGE:g}n {level(slot)}")
+    return f"pwl({' '.join(points)})"
+
+
+def plan_inputs():
+    """The differential input of each decision, as alterparam values."""
+    values, history = [], None
+    for entry in PLAN:
+        if entry == "sample":
+            history = "m"
+            continue
+        kind, sign = entry
+        if kind == "S":
+            values.append("1" if sign == "+" else "-1")
+        else:
+            values.append(f"$&{'plus' if sign == '+' else 'minus'}_{history}")
+        history = "h" if sign == "+" else "l"
+    return values
+
+
+def alterparams(values, indent=""):
+    return "\n".join(f"{indent}alterparam in{slot}={value}" for slot, value in values)
+
+
+SAMPLES, RISES, END = timeline()
+SEARCH_RISES = RISES[SEARCH_FIRST:SEARCH_FIRST + SEARCH_SLOTS]
+READS = " ".join(f"{rise + HIGH - EDGE:g}n" for rise in SEARCH_RISES)
+
+TDEC = SUPPLIES + f"""
 .option klu
-.param overdrive=1m hold=1 span=5m steps=64 period=35n trip=0 ramping=1 pattern=0
-VC CLKC 0 pwl(0 0 10n 0 10.1n {vddl} 30n {vddl} 30.1n 0 105n 0 105.1n {vddl} 125n {vddl} 125.1n 0 140n 0 140.1n {vddl} 160n {vddl} 160.1n 0 175n 0 175.1n {vddl} 195n {vddl} 195.1n 0 r=0)
-VS SAMPLE 0 pwl(0 {vddl} 5n {vddl} 5.1n 0 35n 0 35.1n {vddl*pattern} 85n {vddl*pattern} 85.1n 0)
-VN INN 0 {vcm}
-VR INP MID pwl(0 {-span*ramping} {steps*period} {span*ramping})
-VD MID INN pwl(0 {pattern*(trip-hold)} 32n {pattern*(trip-hold)} 32.1n {pattern*(trip+overdrive)} 127n {pattern*(trip+overdrive)} 127.1n {pattern*(trip+hold)} 162n {pattern*(trip+hold)} 162.1n {pattern*(trip-overdrive)})
+.param {' '.join(f'in{slot}=0' for slot in range(len(RISES)))}
+VC CLKC 0 {pulses(RISES, HIGH, "{vddl}")}
+VS SAMPLE 0 {pulses(SAMPLES, SAMPLE_HIGH, "{vddl}")}
+VP INP 0 {input_pwl("+")}
+VM INN 0 {input_pwl("-")}
 .control
-alterparam trip=0
-alterparam ramping=1
-alterparam pattern=0
-reset
-tran 0.1n 2.24u
-let half = v(vddl)[0]/2
-meas tran first_high when v(outp)=$&half td=45n rise=1
-let step = floor((first_high - 10n)/35n)
-* The decision of step k sees the ramp about 4 ns after its clock edge
-let trip_v = -5m + 10m*(step - 0.39)/64
-let trip_mv = 1e3*trip_v
-print trip_mv
-alterparam trip=$&trip_v
-alterparam ramping=0
-alterparam pattern=1
-reset
-tran 20p 200n
-let half = v(vddl)[0]/2
-meas tran tdec_rise trig v(clkc) val=$&half rise=2 targ v(outp) val=$&half td=104n rise=1
-meas tran tdec_fall trig v(clkc) val=$&half rise=4 targ v(outn) val=$&half td=174n rise=1
-let tdec_rise_ns = 1e9*tdec_rise
-let tdec_fall_ns = 1e9*tdec_fall
-let tdec_ns = (tdec_rise_ns + tdec_fall_ns + abs(tdec_rise_ns - tdec_fall_ns))/2
-print tdec_rise_ns tdec_fall_ns tdec_ns
+set num_threads=1
+
+* Bisect the trip point after a high and after a low decision
+* Each transient holds sampling, S+ and the test after high, then sampling, S- and the test after low, so that
+* both tests see the same history but for the sign of the decision before them. Steps 0 and 1 try the bracket ends.
+let below_h = -5
+let above_h = 5
+let below_l = -5
+let above_l = 5
+let decided = vector({SEARCH_SLOTS})
+let outp_read = vector({SEARCH_SLOTS})
+let outn_read = vector({SEARCH_SLOTS})
+compose reads values {READS}
+{alterparams([(slot, value) for slot, value in enumerate(plan_inputs()[:SEARCH_FIRST + 3]) if value in ("1", "-1")])}
+let step = 0
+repeat 12
+  let test_h = (below_h + above_h)/2
+  let test_l = (below_l + above_l)/2
+  if step lt 2
+    let test_h = 10*step - 5
+    let test_l = test_h
+  end
+  let volts_h = test_h/1000
+  let volts_l = test_l/1000
+  alterparam in{SEARCH_FIRST + 1}=$&volts_h
+  alterparam in{SEARCH_FIRST + 3}=$&volts_l
+  reset
+  tran 0.1n {SEARCH_RISES[-1] + HIGH:g}n
+
+* Read OUTP and OUTN just before CLKC falls
+  let half = v(vddl)[0]/2
+  foreach slot {' '.join(str(slot) for slot in range(SEARCH_SLOTS))}
+    let tread = reads[$slot]
+    let i1 = floor(length(time)*mean(time lt tread) + 0.5)
+    let i0 = i1 - 1
+    let weight = (tread - time[i0])/(time[i1] - time[i0])
+    let outp_read[$slot] = v(outp)[i0] + weight*(v(outp)[i1] - v(outp)[i0])
+    let outn_read[$slot] = v(outn)[i0] + weight*(v(outn)[i1] - v(outn)[i0])
+    let decided[$slot] = outp_read[$slot] gt half
+  end
+  let decision_h = decided[1]
+  let decision_l = decided[3]
+  let outp_h = outp_read[1]
+  let outn_h = outn_read[1]
+  let outp_l = outp_read[3]
+  let outn_l = outn_read[3]
+  echo tdec_search high $&step $&test_h $&decision_h $&outp_h $&outn_h
+  echo tdec_search low $&step $&test_l $&decision_l $&outp_l $&outn_l
+
+* Check the saturating decisions and the bracket ends, then move one bound of each search
+  if decided[0] eq 0 or decided[2] eq 1
+    echo Error: tdec search step $&step gave a wrong saturating decision
+    break
+  end
+  if step eq 0 and (decision_h eq 1 or decision_l eq 1)
+    echo Error: tdec search: the lower bracket end of -5 mV decides high
+    break
+  end
+  if step eq 1 and (decision_h eq 0 or decision_l eq 0)
+    echo Error: tdec search: the upper bracket end of +5 mV decides low
+    break
+  end
+  if step ge 2
+    if decision_h eq 1
+      let above_h = test_h
+    else
+      let below_h = test_h
+    end
+    if decision_l eq 1
+      let above_l = test_l
+    else
+      let below_l = test_l
+    end
+  end
+  let step = step + 1
+end
+
+* Print the trip points once both searches closed
+if step eq 12
+  let trip_high_mv = (below_h + above_h)/2
+  let trip_low_mv = (below_l + above_l)/2
+  let trip_mv = (trip_high_mv + trip_low_mv)/2
+  let memory_mv = trip_high_mv - trip_low_mv
+  print trip_high_mv trip_low_mv trip_mv memory_mv
+
+* Run the timed decisions 1 mV past the trip point of their history
+  let plus_h = (trip_high_mv + 1)/1000
+  let minus_h = (trip_high_mv - 1)/1000
+  let plus_l = (trip_low_mv + 1)/1000
+  let minus_l = (trip_low_mv - 1)/1000
+  let plus_m = (trip_mv + 1)/1000
+  let minus_m = (trip_mv - 1)/1000
+  echo tdec_plan {' '.join(PLAN)}
+{alterparams(enumerate(plan_inputs()), "  ")}
+  reset
+  tran 20p {END:g}n
+  let vdda_level = v(vdda)[0]
+  let vddl_level = v(vddl)[0]
+  echo tdec_supplies $&vdda_level $&vddl_level
+
+* Write the waveforms for the post script
+  let lx = v(xdut.lx)
+  let ly = v(xdut.ly)
+  let vin = v(inp) - v(inn)
+  let ck_h = v(xdut.ck_h)
+  let smp_h = v(xdut.smp_h)
+  set wr_singlescale
+  set wr_vecnames
+  wrdata tdec_wave.txt clkc outp outn lx ly vin ck_h smp_h sample
+end
 .endc"""
 
 # A slow differential ramp while SAMPLE is high, then the same with the preamplifier on

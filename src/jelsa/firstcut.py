@@ -8,7 +8,8 @@ from pathlib import Path
 
 SIZING = Path("sizing/comparator.json")
 RUNS = Path("build/signoff/adc_core.sim.comparator_noise+comparator_tdec/spec")
-FIGURES = {"comparator_noise": "noise_uv", "comparator_tdec": "tdec_ns"}
+# The decision-time bench prints its figures from its post script
+FIGURES = {"comparator_noise": ("run.log", "noise_uv"), "comparator_tdec": ("post.log", "tdec_ns")}
 SUPPLIES = {"tt": 3.3, "ss_hot": 3.0, "ss_cold": 3.0, "ff_hot": 3.6, "ff_cold": 3.6,
             "sf_hot": 3.0, "sf_cold": 3.0, "fs_hot": 3.0, "fs_cold": 3.0}
 
@@ -28,8 +29,8 @@ def main():
     predicted = {}
     for corner, vdd in SUPPLIES.items():
         entry = {"vdd": vdd}
-        for bench, name in FIGURES.items():
-            entry[name] = round(figure(RUNS / bench / corner / "run.log", name), 2)
+        for bench, (log, name) in FIGURES.items():
+            entry[name] = round(figure(RUNS / bench / corner / log, name), 2)
         predicted[corner] = entry
         print(corner, entry)
 

@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and three comparator rows (noise_static, decision_time_prediction and decision_memory) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
