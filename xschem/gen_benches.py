@@ -16,14 +16,16 @@ CP OUTP 0 10f
 CN OUTN 0 10f"""
 
 NOISE = SUPPLIES + """
-VC CLKC 0 {vddl}
+.param clk=1 rforce=1
+VC CLKC 0 dc {vddl*clk} pwl(0 0 20n 0 20.1n {vddl})
 VS SAMPLE 0 0
 VN INN 0 {vcm}
 VD INP INN dc 0 ac 1
 * Hold the latch in reset with the preamplifier released, the state between the clock edge and the latch start
 VF LEBF 0 {vdd}
-RF LEBF xdut.LEB 1
+RF LEBF xdut.LEB {rforce}
 .control
+set num_threads=1
 op
 * Show that the forced enable took hold: the latch outputs must sit at their reset level
 let latch_reset_v = max(v(xdut.lx), v(xdut.ly))
@@ -35,6 +37,34 @@ print preamp_gain
 setplot noise2
 let noise_uv = 1e6*onoise_total/noise1.preamp_gain
 print noise_uv
+
+* Take the preamplifier time constant from the pole of its differential gain
+ac dec 50 1k 100G
+let gain = mag(v(xdut.pop) - v(xdut.pon))
+let dc_gain = gain[0]
+meas ac pole when gain=$&dc_gain/sqrt(2) fall=1
+let tau_ns = 1e9/(2*pi*pole)
+print tau_ns
+set tau_s = $&tau_ns
+
+* Gain while the output short is on
+alterparam clk=0
+reset
+ac lin 1 1k 1k
+let reset_gain = mean(mag(v(xdut.pop) - v(xdut.pon)))
+print reset_gain
+
+* Time the latch start from the release of the short, with the latch running
+alterparam clk=1
+alterparam rforce=1e12
+reset
+tran 10p 40n
+let half = v(vdda)[0]/2
+meas tran release when v(xdut.ckb)=$&half fall=1
+meas tran start when v(xdut.leb)=$&half fall=1
+let latch_delay_ns = 1e9*(start - release)
+let latch_start_tau = latch_delay_ns/$tau_s
+print latch_delay_ns latch_start_tau
 .endc"""
 
 # Operating timing of the SAR control at 200 MHz, in ns
@@ -42,12 +72,11 @@ SAMPLE_HIGH, RESET, HIGH, LOW, OUTPUT, EDGE, INPUT_DELAY = 50, 20, 20, 15, 25, 0
 
 # The timing run. S is saturating, d lies 1 mV past the trip point of the decision before it, so that d+ and d- each
 # follow S+, S-, d+ and d-. The last d follows a sampling phase and lies 1 mV past the mean trip point.
-# Two saturating decisions come first, because a conversion started from the operating point moved the next trip
-# point by about 0.25 mV at ff_cold. Decisions 2 to 5 are also the search's: S+ and the test after high, then S- and
-# the test after low.
-PLAN = ["S-", "S+", "sample", "S+", "d+", "sample", "S-", "d-", "d-", "d+", "d+", "d-", "S+", "d-", "S-", "d+",
-        "sample", "d-"]
-SEARCH_FIRST, SEARCH_SLOTS = 2, 4
+# Decisions 0 to 3 are also the search's: S+ and the test after high, then S- and the test after low. A sampling
+# phase between the two halves, and two saturating decisions before them, left both trip points unchanged at tt.
+PLAN = ["S+", "d+", "S-", "d-", "d-", "d+", "d+", "d-", "S+", "d-", "S-", "d+", "sample", "d-"]
+SEARCH_FIRST, SEARCH_SLOTS = 0, 4
+BRACKET_MV, SEARCH_STEPS = 2.5, 11
 
 
 def timeline():
@@ -118,23 +147,22 @@ VM INN 0 {input_pwl("-")}
 set num_threads=1
 
 * Bisect the trip point after a high and after a low decision
-* Each transient holds sampling, S+ and the test after high, then sampling, S- and the test after low, so that
-* both tests see the same history but for the sign of the decision before them. Steps 0 and 1 try the bracket ends.
-let below_h = -5
-let above_h = 5
-let below_l = -5
-let above_l = 5
+* Steps 0 and 1 try the bracket ends
+let below_h = -{BRACKET_MV}
+let above_h = {BRACKET_MV}
+let below_l = -{BRACKET_MV}
+let above_l = {BRACKET_MV}
 let decided = vector({SEARCH_SLOTS})
 let outp_read = vector({SEARCH_SLOTS})
 let outn_read = vector({SEARCH_SLOTS})
 compose reads values {READS}
 {alterparams([(slot, value) for slot, value in enumerate(plan_inputs()[:SEARCH_FIRST + 3]) if value in ("1", "-1")])}
 let step = 0
-repeat 12
+repeat {SEARCH_STEPS}
   let test_h = (below_h + above_h)/2
   let test_l = (below_l + above_l)/2
   if step lt 2
-    let test_h = 10*step - 5
+    let test_h = {2 * BRACKET_MV}*step - {BRACKET_MV}
     let test_l = test_h
   end
   let volts_h = test_h/1000
@@ -170,11 +198,11 @@ repeat 12
     break
   end
   if step eq 0 and (decision_h eq 1 or decision_l eq 1)
-    echo Error: tdec search: the lower bracket end of -5 mV decides high
+    echo Error: tdec search: the lower bracket end of -{BRACKET_MV} mV decides high
     break
   end
   if step eq 1 and (decision_h eq 0 or decision_l eq 0)
-    echo Error: tdec search: the upper bracket end of +5 mV decides low
+    echo Error: tdec search: the upper bracket end of +{BRACKET_MV} mV decides low
     break
   end
   if step ge 2
@@ -193,7 +221,7 @@ repeat 12
 end
 
 * Print the trip points once both searches closed
-if step eq 12
+if step eq {SEARCH_STEPS}
   let trip_high_mv = (below_h + above_h)/2
   let trip_low_mv = (below_l + above_l)/2
   let trip_mv = (trip_high_mv + trip_low_mv)/2
@@ -210,7 +238,7 @@ if step eq 12
   echo tdec_plan {' '.join(PLAN)}
 {alterparams(enumerate(plan_inputs()), "  ")}
   reset
-  tran 20p {END:g}n
+  tran 50p {END:g}n
   let vdda_level = v(vdda)[0]
   let vddl_level = v(vddl)[0]
   echo tdec_supplies $&vdda_level $&vddl_level

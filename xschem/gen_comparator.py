@@ -44,7 +44,8 @@ DEVICES = [
     # clock buffer and latch delay
     ("MPK1", "clock_inv_p", "CKB", "CK_H", "VDDA", "VDDA"),
     ("MNK1", "clock_inv_n", "CKB", "CK_H", "VSSA", "VSSA"),
-    ("MPK2", "delay_inv_p", "CKD", "CKB", "VDDA", "VDDA"),
+    ("MPKS", "delay_source", "KS", "IBIAS", "VDDA", "VDDA"),
+    ("MPK2", "delay_inv_p", "CKD", "CKB", "KS", "VDDA"),
     ("MNK2", "delay_inv_n", "CKD", "CKB", "VSSA", "VSSA"),
     ("MPK3", "latch_driver_p", "LEB", "CKD", "VDDA", "VDDA"),
     ("MNK3", "latch_driver_n", "LEB", "CKD", "VSSA", "VSSA"),
@@ -60,20 +61,25 @@ DEVICES = [
     ("MNR2", "latch_reset", "LY", "LEB", "VSSA", "VSSA"),
     ("MNR3", "latch_reset", "LP", "LEB", "VSSA", "VSSA"),
     ("MNR4", "latch_reset", "LQ", "LEB", "VSSA", "VSSA"),
+    # latch output buffers
+    ("MPU1", "buffer_p", "SX", "LX", "VDDA", "VDDA"),
+    ("MNU1", "buffer_n", "SX", "LX", "VSSA", "VSSA"),
+    ("MPU2", "buffer_p", "SY", "LY", "VDDA", "VDDA"),
+    ("MNU2", "buffer_n", "SY", "LY", "VSSA", "VSSA"),
     # SR latch
-    ("MPA1", "sr_p", "SA1", "LX", "VDDA", "VDDA"),
-    ("MPA2", "sr_p", "Q", "QB", "SA1", "VDDA"),
-    ("MNA1", "sr_n", "Q", "LX", "VSSA", "VSSA"),
-    ("MNA2", "sr_n", "Q", "QB", "VSSA", "VSSA"),
-    ("MPB1", "sr_p", "SB1", "LY", "VDDA", "VDDA"),
-    ("MPB2", "sr_p", "QB", "Q", "SB1", "VDDA"),
-    ("MNB1", "sr_n", "QB", "LY", "VSSA", "VSSA"),
-    ("MNB2", "sr_n", "QB", "Q", "VSSA", "VSSA"),
+    ("MPA1", "sr_p", "Q", "SX", "VDDA", "VDDA"),
+    ("MPA2", "sr_p", "Q", "QB", "VDDA", "VDDA"),
+    ("MNA1", "sr_n", "Q", "SX", "SA1", "VSSA"),
+    ("MNA2", "sr_n", "SA1", "QB", "VSSA", "VSSA"),
+    ("MPB1", "sr_p", "QB", "SY", "VDDA", "VDDA"),
+    ("MPB2", "sr_p", "QB", "Q", "VDDA", "VDDA"),
+    ("MNB1", "sr_n", "QB", "SY", "SB1", "VSSA"),
+    ("MNB2", "sr_n", "SB1", "Q", "VSSA", "VSSA"),
     # output stage
-    ("MPO1", "output_p", "OUTP", "QB", "VDDL", "VDDL"),
-    ("MNO1", "output_n", "OUTP", "QB", "VSSA", "VSSA"),
-    ("MPO2", "output_p", "OUTN", "Q", "VDDL", "VDDL"),
-    ("MNO2", "output_n", "OUTN", "Q", "VSSA", "VSSA"),
+    ("MPO1", "output_p", "OUTP", "Q", "VDDL", "VDDL"),
+    ("MNO1", "output_n", "OUTP", "Q", "VSSA", "VSSA"),
+    ("MPO2", "output_p", "OUTN", "QB", "VDDL", "VDDL"),
+    ("MNO2", "output_n", "OUTN", "QB", "VSSA", "VSSA"),
 ]
 
 MODELS = {
