@@ -16,11 +16,11 @@ CP OUTP 0 10f
 CN OUTN 0 10f"""
 
 NOISE = SUPPLIES + """
-.param clk=1 rforce=1
+.param clk=1 rforce=1 step=0
 VC CLKC 0 dc {vddl*clk} pwl(0 0 20n 0 20.1n {vddl})
 VS SAMPLE 0 0
 VN INN 0 {vcm}
-VD INP INN dc 0 ac 1
+VD INP INN dc 0 ac 1 pwl(0 0 30n 0 30.01n {step})
 * Hold the latch in reset with the preamplifier released, the state between the clock edge and the latch start
 VF LEBF 0 {vdd}
 RF LEBF xdut.LEB {rforce}
@@ -46,6 +46,18 @@ meas ac pole when gain=$&dc_gain/sqrt(2) fall=1
 let tau_ns = 1e9/(2*pi*pole)
 print tau_ns
 set tau_s = $&tau_ns
+
+* Check the time constant on the 63 % point of a step response, 10 ns after the short opens
+alterparam step=1m
+reset
+tran 5p 60n
+let swing = v(xdut.pop) - v(xdut.pon)
+let settled = swing[length(swing) - 1]
+let level = swing[0] + 0.6321*(settled - swing[0])
+meas tran crossing when swing=$&level cross=1
+let tau_step_ns = 1e9*(crossing - 30.005n)
+print tau_step_ns
+alterparam step=0
 
 * Gain while the output short is on
 alterparam clk=0
