@@ -33,6 +33,18 @@ build/gds/comparator.gds: layout/comparator.tcl layout/lib.tcl sizing/comparator
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/comparator.tcl > build/layout.log 2>&1 || { tail -20 build/layout.log; exit 1; }
 	@echo "wrote $@"
 
+# Extract the comparator with wire resistance on every net but the supplies. signoff extract writes
+# Magic's c netlist only while the cell names no netlist of its own, so comparator_rc is emptied there.
+.PHONY: extracted
+all: extracted
+extracted: build/extracted/comparator_rc.spice
+
+build/extracted/comparator_rc.spice: build/gds/comparator.gds build/xschem/comparator.spice layout/extract_rc.tcl src/jelsa/rcnetlist.py
+	signoff extract signoff/adc_core.toml -D comparator_rc= comparator
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl > build/extract_rc.log 2>&1 || { tail -20 build/extract_rc.log; exit 1; }
+	@grep '^extract_rc:' build/extract_rc.log
+	PYTHONPATH=src $(PYTHON) -m jelsa.rcnetlist build/extracted/comparator_rc/comparator.spice build/extracted/comparator.spice -o $@
+
 # Tests and sign-off
 test: all pytest test-rtl check-guard-ring check-shaping signoff
 

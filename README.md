@@ -31,7 +31,19 @@ make
 make test
 ```
 
-`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem and draws the Magic layout into build/gds. `make test` builds the same targets first, then runs pytest, the Icarus testbench of the control (`make test-rtl`), the project's guard-ring check on the comparator GDS, the shaping check of the model on fixture weights (`make check-shaping`) and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
+`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem, draws the Magic layout into build/gds and extracts the comparator with wire resistance (see Comparator extraction). `make test` builds the same targets first, then runs pytest, the Icarus testbench of the control (`make test-rtl`), the project's guard-ring check on the comparator GDS, the shaping check of the model on fixture weights (`make check-shaping`) and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
+
+## Comparator extraction
+
+signoff simulates the comparator on build/extracted/comparator_rc.spice, which `make` builds from build/gds/comparator.gds in three steps:
+
+1. `signoff extract` writes Magic's netlist with capacitance only into build/extracted/comparator.spice.
+2. layout/extract_rc.tcl extracts the GDS again with the same settings and with wire resistance on every net but VSSA, VDDA and VDDL, into build/extracted/comparator_rc/comparator.spice.
+3. `python -m jelsa.rcnetlist` keeps the devices and resistors of the second netlist, drops its capacitors and places each capacitor of the first between the main pieces of its two nets.
+
+The capacitors come from the first netlist because Magic's resistance extraction counts coupling capacitance twice. A net keeps its schematic name on its main piece, which is Magic's labelled node or else the piece that holds most of Magic's own capacitance, and its other pieces are named NET__n3 or NET__t4 after Magic's node names. The nets are matched through the device terminals, because Magic writes the devices of both netlists in the same order. The merge stops with the file and line on a line that it can't read, on a net of the c netlist that the rc netlist lacks, on a port list or order that differs and on a device that differs in model or size.
+
+To run a bench on Magic's c netlist instead, add `-D comparator_rc=` to `signoff sim`.
 
 ## gm/ID tables
 
@@ -246,6 +258,6 @@ CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the 
 | signoff csa | under 0.1 | 1 s |
 | whole .ci/run | 28.3 | 6.1 min |
 
-The serial path (the tables, the netlists and layout, pytest, the Icarus testbench, the shaping check, the longest bench run and the fault builds) is about 5 minutes, so the serial path plus half the CPU-minutes is about 19 minutes, within the 45-minute rule. On 2 cores the g5v0d10v5 sweep alone takes about 150 s (see Sweep time). The fault builds run `make all` again, which loads the tables from the cache. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
+The serial path (the tables, the netlists and layout, pytest, the Icarus testbench, the shaping check, the longest bench run and the fault builds) is about 5 minutes, so the serial path plus half the CPU-minutes is about 19 minutes, within the 45-minute rule. On 2 cores the g5v0d10v5 sweep alone takes about 150 s (see Sweep time). The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
 
 The static noise case (bench comparator_static) is not run in CI. It costs about 13 CPU-minutes for one corner, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
