@@ -26,7 +26,7 @@ Findings of the design review
      - C_u is 2x2 um (9.2 fF) unless units are drawn directly. Loads, LSB and kT/C are restated for 2x2 um.
      - Not built yet. The plan covers it with signoff lvs on dac and a pytest case that the sizer never writes a unit the generator cannot draw.
    * - R3
-     - The decision time was measured without the CLKC level shifter, which takes up to 3 ns at sf_cold. A 15 ns comparator then left 2 ns of the 20 ns window.
+     - The decision time was measured without the CLKC level shifter, which takes up to 3 ns at a slow corner. A 15 ns comparator then left 2 ns of the 20 ns window.
      - medium
      - The comparator cell contains its clock level shifter and output stage. The decision time runs from the VDDL clock edge.
      - The comparator cell contains its CLKC level shifter (nfet_01v8 pull-downs, nfet_g5v0d10v5 cascodes with their gates at VDDL and cross-coupled pfet_g5v0d10v5 pull-ups). The bench comparator_tdec runs at the operating timing of the SAR control and times each decision from the VDDL clock edge at the CLKC port of the cell, 1 mV past the trip point that follows the decision before it. Where OUTP and OUTN change, the later of the two is taken at VDDL/2, and where they hold, the rising latch output (LX or LY) at VDDA/2. The decision_time row holds the largest at every corner and at VDDA 3.0 V and 3.6 V on the extracted layout. The bench also prints the delays of the CLKC and SAMPLE level shifters (shifter_clkc_ns and shifter_sample_ns).
@@ -46,10 +46,10 @@ Findings of the design review
      - The control runs at 200 MHz with a 15 ns settle slot. The preamplifier outputs are reset while CLKC is low, and sampling is shorter.
      - Not built yet. The plan covers it with the conversion_codes row at every corner and both supply ends, with an MSB step followed by a +0.5 LSB residue in the input sequence.
    * - R7
-     - The worst case of a level shifter is sf at VDDA 3.6 V and VDDL 1.62 V. A shifter that switched in 1.8 ns at 3.0 V took 22 ns at 3.3 V and never switched at 3.6 V, and no row ran sf at 3.6 V.
+     - The worst case of a level shifter is slow NMOS with fast PMOS, which this kit names fs (CR6), at VDDA 3.6 V and VDDL 1.62 V. A shifter that switched in 1.8 ns at 3.0 V took 22 ns at 3.3 V and never switched at 3.6 V, and no row ran that corner at 3.6 V.
      - high
-     - Shifters are sized at sf, 3.6 V and 1.62 V at both temperatures. The settling and conversion rows run at both supply ends.
-     - For the comparator, the decision_time row runs sf at VDDA 3.6 V with VDDL 1.62 V, the worst case of the shifter, through the CLKC and SAMPLE level shifters inside the comparator cell. The DAC shifters and the settling, supply_current and conversion_codes rows are not built yet.
+     - Shifters are sized at fs, 3.6 V and 1.62 V at both temperatures. The settling and conversion rows run at both supply ends.
+     - The decision_time row runs fs_hot and fs_cold at VDDA 3.6 V with VDDL 1.62 V through the CLKC and SAMPLE level shifters of the comparator cell, and comparator_tdec prints both shifter delays (see CR6). The DAC shifters and the settling, supply_current and conversion_codes rows are not built yet.
    * - R8
      - The weight reader maps MIM devices by net name, but rc extraction splits nets into NET__* pieces. Unmapped units would drop without an error and bend the sfdr_gain figure.
      - medium
@@ -76,6 +76,74 @@ Findings of the design review
      - The bridge is sized for about 3 % sub-array redundancy over the worst extracted parasitic.
      - ``jelsa model`` prints the sub-array redundancy of its draws (sub_redundancy_pct and its least value), and tests/test_model.py holds it to the charge algebra of the bridge. The first-cut sizing/dac.json gives 2.7 % nominal and 2.4 % at the least of 40 draws (``jelsa model --mc 40``). The bridge sizing over the worst extracted parasitic waits for ``jelsa size dac`` and the DAC layout, and the conversion_codes row for the core.
 
+Repairs of the landed comparator
+--------------------------------
+
+A review of the extracted comparator found the cases below. Each is repaired at its cause, and each has a row or a bench figure that runs in CI. The figures come from the table that follows.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Outcome
+   * - CR1
+     - The trip point after a high decision and after a low one differed by 1.0 mV at tt and 1.65 mV at ff_cold 3.6 V. The NOR gates of the SR latch loaded the two latch outputs unequally, through 5.9 fF of layout coupling each side.
+     - Each latch output drives one inverter (MPU1/MNU1, MPU2/MNU2), whose outputs SX and SY set a NAND SR latch. The SR latch and the output stage sit outside the mirrored core, so that Q and QB run in no channel beside LX and LY.
+     - The own row decision_memory bisects both trip points to 10 uV inside one ngspice run and holds their difference within 0.1 mV at every corner and both supply ends. It is met, at 0.068 mV at worst. The coupling of LX to Q is now under 0.3 fF.
+   * - CR2
+     - The decision-time bench timed only decisions after one of the other sign, read a clock that repeated every 195.1 ns as one of 35 ns, and timed OUTP alone.
+     - comparator_tdec runs at the control's timing (20 ns evaluate, 15 ns reset). It times each sign after S+, S-, d+ and d- at 1 mV past the trip point of its own history, and takes the later of the two output edges. ``jelsa.benchpost tdec`` re-checks every search step and fails on a wrong, missing or late decision.
+     - The decision_time row is met at every point, at 10.97 ns at worst. tests/test_benchpost.py holds the checks to cases just past each limit.
+   * - CR3
+     - The latch started 1.1 to 1.6 preamplifier time constants after the short opened, and the short left a gain of about 0.57.
+     - The pull-up of the delay inverter is starved by MPKS, a mirror of IBIAS, and the preamplifier runs at 80 uA with smaller loads (1.5/1 um and 1/1 um) and latch inputs. The short (MNSH) is 12 um wide.
+     - The own rows latch_start (at least 2.5 tau) and reset_gain (at most 0.2) are met, at 2.85 tau and 0.13 at worst. comparator_noise checks its time constant against the 63 % point of a step response.
+   * - CR6
+     - This kit names slow NMOS with fast PMOS "fs", so the shifter's worst case is fs at 3.6 V and not sf as R7 said.
+     - R7 is restated. The locked corners already run fs at VDDA 3.6 V with VDDL 1.62 V.
+     - comparator_tdec prints both shifter delays at every point. At fs 3.6 V the CLKC shifter takes 0.84 ns and the SAMPLE shifter 1.63 ns, both less than at ss_hot 3.0 V.
+   * - PR3
+     - No comparator device was simulated with wire resistance.
+     - ``make`` builds build/extracted/comparator_rc.spice (wire resistance on every net but the supplies, with the capacitors of Magic's c netlist), and the comparator cell signs off on it through ``extracted``.
+     - Every comparator row runs on the rc netlist. Its figures against the c netlist are in the table below.
+
+The "after" figures are the worst over the nine corners and both supply ends, from ``signoff run signoff/adc_core.toml`` on the rc netlist in the working tree of the comparator-repair issue. The "before" figures are those of the landed cell: the memory from the new comparator_tdec on its c netlist at tt, latch_start and reset_gain from the review, and the rest from the CI run of the comparator issue.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Before
+     - After
+     - Where
+   * - decision_memory
+     - 1.10 mV
+     - 0.068 mV
+     - ff_hot and sf_hot, 3.6 V
+   * - latch_start
+     - 1.11 tau
+     - 2.85 tau
+     - sf_hot, 3.0 V
+   * - reset_gain
+     - about 0.57
+     - 0.13
+     - fs_hot, 3.0 V
+   * - decision_time
+     - 9.99 ns
+     - 10.97 ns
+     - ss_hot, 3.0 V
+   * - noise
+     - 137 uV
+     - 165 uV
+     - ff_hot, 3.0 V
+   * - preamplifier time constant, pole and step
+     - not measured
+     - 1.79 ns and 1.89 ns
+     - ss_hot, 3.0 V
+
 Cases from a second review of the plan
 --------------------------------------
 
@@ -92,7 +160,7 @@ A second review of the plan raised four cases by reading the plan and the specif
    * - 1
      - The latch is released on the same CLKC edge as the preamplifier outputs, so it regenerates from a preamplifier output that has had no time to grow. At a gain of about 1.5 instead of 5, the latch noise pushes the total to about 0.39 mV. The noise bench measures a state (short released, latch in reset) that never occurs in operation.
      - fixed
-     - The output short (MNSH) opens on the level-shifted clock edge, and the latch is started by a delayed copy of the clock. The delay comes from a long-channel inverter (L = 3 um) in the clock buffer chain CKB, CKD, LEB, so the preamplifier amplifies for a few time constants before the latch starts. The delay is counted in the decision time, which the decision_time row measures. The state of the noise bench (short released, latch held in reset) is now the state during that delay.
+     - The output short (MNSH) opens on the level-shifted clock edge, and the latch starts from a delayed copy of the clock (CKB, CKD, LEB). The delay inverter's pull-up is starved from IBIAS, so the delay follows the preamplifier's bias, and the own row latch_start holds it to at least 2.5 preamplifier time constants (CR3). The state of the noise bench (short released, latch held in reset) is the state during that delay.
    * - 2
      - Neither noise row contains the noise of the latch. The .noise run holds the latch in reset, and the transient case takes its trnoise source from the same .noise result, so a noisy latch passes both rows.
      - still open
@@ -129,7 +197,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D1
      - C1 is sound for a cell of this size, but it leaves out wire resistance and the res corners, and the case for it should show the rc and c figures of the same run.
      - low
-     - The rc and c decision times of the same run are given under C1 above. The res corners and the wire resistance are left out for the comparator, which is stated here.
+     - Replaced by PR3. The comparator now signs off on its own rc netlist, which takes the res corners and wire resistance of every net but the supplies.
    * - D2
      - With TAIL at 0 V the off pair's gate charge is nearly linear at 27 °C (third harmonic near -119 dBc), but at 125 °C the accumulation knee moves into the input swing, giving about -76 dBc at fs_hot and -80 dBc at ff_hot. The off pair also loads the top plate with more than its on-state capacitance.
      - medium

@@ -30,7 +30,11 @@ def main():
     for corner, vdd in SUPPLIES.items():
         entry = {"vdd": vdd}
         for bench, (log, name) in FIGURES.items():
-            entry[name] = round(figure(RUNS / bench / corner / log, name), 2)
+            # A bench whose rows all name the supply ends runs each corner's own supply in that end's folder
+            folder = RUNS / bench / corner
+            if not folder.is_dir():
+                folder = RUNS / bench / f"{corner}_vdd_{vdd}"
+            entry[name] = round(figure(folder / log, name), 2)
         predicted[corner] = entry
         print(corner, entry)
 

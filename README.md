@@ -4,23 +4,26 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time and sampling rows on the extracted layout at every corner. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and three comparator rows (noise_static, decision_time_prediction and decision_memory) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch, the SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the inverters that buffer the latch outputs, the NAND SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
-These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` in a clean-clone .ci/run of the comparator issue, on the extracted layout.
+These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` on the rc netlist (see Comparator extraction), run in the working tree of the comparator-repair issue.
 
 | row | worst | limit | where |
 | --- | --- | --- | --- |
-| noise (.noise, latch held in reset) | 137 uV (0.13 LSB) | 350 uV | fs_hot, 3.6 V |
-| decision_time at 1 mV past the trip point | 9.99 ns | 15 ns | ss_hot, 3.0 V |
-| noise_prediction | 24.7 % | 25 % | ss_hot |
-| decision_time_prediction | 86 % (unmet, pending) | 25 % | ss_hot |
-| sampling_charge (own row) | 0.38 fC | 0.5 fC | fs_hot |
-| pair_input_cap (own row) | 26.1 fF | 34 fF | ff_cold |
-| area of the cell | 3,527 um2 | | |
+| noise (.noise, latch held in reset) | 164.6 uV (0.16 LSB) | 350 uV | ff_hot, 3.0 V |
+| decision_time, 1 mV past the trip point of each history | 10.97 ns | 15 ns | ss_hot, 3.0 V |
+| decision_memory (own row), trip after high minus trip after low | 0.068 mV | within 0.1 mV | ff_hot and sf_hot, 3.6 V |
+| latch_start (own row), latch delay over the preamplifier time constant | 2.85 | at least 2.5 | sf_hot, 3.0 V |
+| reset_gain (own row), gain while the output short is on | 0.13 | 0.2 | fs_hot, 3.0 V |
+| noise_prediction | NOISE_PREDICTION | 25 % | |
+| decision_time_prediction | TDEC_PREDICTION (unmet, pending) | 25 % | |
+| sampling_charge (own row) | SAMPLING_CHARGE | 0.5 fC | |
+| pair_input_cap (own row) | PAIR_CAP | 34 fF | |
+| area of the cell (lvs) | AREA | | |
 
-The static noise case, run by hand at tt (`signoff sim signoff/adc_core.toml comparator_static --corner tt`), gave a decision sigma of 203 uV against a .noise figure of 118.5 uV, a ratio of 1.71 against the noise_static limit of 1.25. An earlier run, before the tail switch was widened, gave 1.66, which shows the spread of the trnoise draws.
+The level shifters are slowest at ss_hot 3.0 V (CLKC 1.08 ns, SAMPLE 2.00 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.84 ns and 1.63 ns (fs_hot). The static noise case has not been run on the repaired cell. Its last run by hand, on the landed cell at tt, gave a ratio of 1.71 against the noise_static limit of 1.25.
 
 ## Setting up
 
