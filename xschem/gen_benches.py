@@ -50,7 +50,7 @@ set tau_s = $&tau_ns
 * Check the time constant on the 63 % point of a step response, 10 ns after the short opens
 alterparam step=1m
 reset
-tran 5p 60n
+tran 20p 60n
 let swing = v(xdut.pop) - v(xdut.pon)
 let settled = swing[length(swing) - 1]
 let level = swing[0] + 0.6321*(settled - swing[0])
@@ -67,13 +67,16 @@ let reset_gain = mean(mag(v(xdut.pop) - v(xdut.pon)))
 print reset_gain
 
 * Time the latch start from the release of the short, with the latch running
+* The short is taken as open once CKB is down to a quarter of VDDA, and the latch as started once LEB is a quarter
+* of VDDA below the supply, where the latch tail begins to conduct, so that both ends shorten the delay.
 alterparam clk=1
 alterparam rforce=1e12
 reset
-tran 10p 40n
-let half = v(vdda)[0]/2
-meas tran release when v(xdut.ckb)=$&half fall=1
-meas tran start when v(xdut.leb)=$&half fall=1
+tran 20p 40n
+let opened = 0.25*v(vdda)[0]
+let enabled = 0.75*v(vdda)[0]
+meas tran release when v(xdut.ckb)=$&opened fall=1
+meas tran start when v(xdut.leb)=$&enabled fall=1
 let latch_delay_ns = 1e9*(start - release)
 let latch_start_tau = latch_delay_ns/$tau_s
 print latch_delay_ns latch_start_tau
@@ -84,8 +87,9 @@ SAMPLE_HIGH, RESET, HIGH, LOW, OUTPUT, EDGE, INPUT_DELAY = 50, 20, 20, 15, 25, 0
 
 # The timing run. S is saturating, d lies 1 mV past the trip point of the decision before it, so that d+ and d- each
 # follow S+, S-, d+ and d-. The last d follows a sampling phase and lies 1 mV past the mean trip point.
-# Decisions 0 to 3 are also the search's: S+ and the test after high, then S- and the test after low. A sampling
-# phase between the two halves, and two saturating decisions before them, left both trip points unchanged at tt.
+# Decisions 0 to 3 are also the search's: S+ and the test after high, then S- and the test after low. The run starts
+# from the operating point in reset, with no sampling phase, because a sampling phase before each half, or two more
+# saturating decisions before them, left both trip points unchanged at tt and ss_hot.
 PLAN = ["S+", "d+", "S-", "d-", "d-", "d+", "d+", "d-", "S+", "d-", "S-", "d+", "sample", "d-"]
 SEARCH_FIRST, SEARCH_SLOTS = 0, 4
 BRACKET_MV, SEARCH_STEPS = 2.5, 11
@@ -93,7 +97,7 @@ BRACKET_MV, SEARCH_STEPS = 2.5, 11
 
 def timeline():
     """SAMPLE and CLKC rising edges of the plan, and its end, in ns."""
-    samples, rises, now = [5], [], 5 + SAMPLE_HIGH + RESET
+    samples, rises, now = [], [], RESET
     for entry in PLAN:
         if entry == "sample":
             now += OUTPUT - LOW
