@@ -99,8 +99,8 @@ A review of the extracted comparator found the cases below. Each is repaired at 
      - The decision_time row is met at every point, at 10.97 ns at worst. tests/test_benchpost.py holds the checks to cases just past each limit.
    * - CR3
      - The latch started 1.1 to 1.6 preamplifier time constants after the short opened, and the short left a gain of about 0.57.
-     - The pull-up of the delay inverter is starved by MPKS, a mirror of IBIAS, and the preamplifier runs at 80 uA with smaller loads (1.5/1 um and 1/1 um) and latch inputs. The short (MNSH) is 12 um wide.
-     - The own rows latch_start (at least 2.5 tau) and reset_gain (at most 0.2) are met, at 2.85 tau and 0.13 at worst. comparator_noise checks its time constant against the 63 % point of a step response.
+     - The pull-up of the delay inverter is starved by MPKS, a mirror of IBIAS, and two small inverters sharpen the edge before the latch-enable driver. The preamplifier runs at 80 uA with smaller loads (1.5/1 um and 1/1 um) and latch inputs. The short (MNSH) is 12 um wide.
+     - The own rows latch_start (at least 2.5 tau) and reset_gain (at most 0.2) are met at every point. comparator_noise checks its time constant against the 63 % point of a step response.
    * - CR6
      - This kit names slow NMOS with fast PMOS "fs", so the shifter's worst case is fs at 3.6 V and not sf as R7 said.
      - R7 is restated. The locked corners already run fs at VDDA 3.6 V with VDDL 1.62 V.
@@ -143,6 +143,56 @@ The "after" figures are the worst over the nine corners and both supply ends, fr
      - not measured
      - 1.79 ns and 1.89 ns
      - ss_hot, 3.0 V
+
+Review of the repairs
+---------------------
+
+One reviewer, given only the requirements, the plan and a list of the repairs (the 80 uA tail, the buffers and NAND SR latch, the starved delay, the own rows and the rc netlist), worked the cases below. The reviewer found every repair sound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 8 47
+
+   * - ID
+     - Finding
+     - Severity
+     - What was done
+   * - DR1
+     - The first-cut predictions come from the schematic, without the wiring that roughly halves the drawn cell's speed, and the plan's budget gives the comparator 50 uA against the 80 uA tail now.
+     - high
+     - The first cut now simulates the schematic with a wire-load estimate (WIRE_LOAD_OUTCOME). The supply budget stays inside the 250 uA row, and the supply_current rows wait for the conversion bench.
+   * - DR2
+     - No row holds the fitted decision sigma to 350 uV, which the plan's review (PR2) asked for.
+     - medium
+     - Open. It belongs to the repair of the noise proof (static case in CI), which follows this one.
+   * - DR3
+     - The memory row must force each history with a decision of its own, and a saturating residue should be among the histories.
+     - medium
+     - Each test of the search follows a saturating decision (1 V) of its history. The timing run also takes d after d, so a 1 mV history is timed, but the memory search uses the saturating history only.
+   * - DR4
+     - latch_start measured between half-supply crossings can pass while the real interval is shorter, because the short opens later and the latch tail conducts earlier than those crossings, and the latch-enable edge was slow.
+     - medium
+     - The interval now runs from CKB at a quarter of VDDA to LEB a quarter of VDDA below the supply, both ends shortening it, and two inverters sharpen the LEB edge. latch_start runs at both supply ends.
+   * - DR5
+     - A tail switched at the mirror gate would recover slowly after sampling.
+     - medium
+     - The tail is cut by a series switch (MPTS) and the mirror gate never moves. comparator_tdec times the first decision after sampling.
+   * - DR6
+     - A decision of the same sign as the one before leaves the outputs unchanged, so a latch that never decides would pass.
+     - medium
+     - ``jelsa.benchpost tdec`` fails such a decision when its latch output never crosses VDDA/2 in the window (case missing_latch in tests/test_benchpost.py).
+   * - DR7
+     - The losing latch output rises with the common mode and may cross the buffer threshold, so that both SR inputs fall for a moment.
+     - low
+     - ``jelsa.benchpost tdec`` fails a decision whose losing latch output crosses VDDA/2 in the window.
+   * - DR8
+     - The smaller load devices raise the input-referred offset, possibly over the 2 mV stretch row.
+     - low
+     - Open. The offset stretch row's mismatch bench is not built yet.
+   * - DR9
+     - The plan's comparator section still says that the comparator is extracted with capacitance only, and the corners' res and cap settings should be stated for the rc netlist.
+     - low
+     - The plan is outside this repository. signoff applies each corner's res and cap models to the rc netlist, since the netlist holds only geometry-derived R and C and the kit's device models.
 
 Cases from a second review of the plan
 --------------------------------------

@@ -12,16 +12,17 @@ set sizing [file join $root sizing comparator.json]
 set rundir [file join $root build layout comparator]
 set gds [file join $root build gds comparator.gds]
 
-set probes {TAIL PON POP LEB CKB CKD CKE CKF CK_H SMP_H LX LY SX SY Q QB}
+set probes {TAIL PON POP LEB CKB CKD CKE CKF CK_H SMP_H LX LY SX SY RX RY Q QB}
 
 # placement, bottom row first; each row is left, mirrored core, right
-# The SR latch and output stage sit outside the core, so that Q and QB never run beside the latch nets.
+# The second buffer inverters, the SR latch and the output stage sit outside the core, so that RX, RY, Q and QB
+# never run beside the latch nets.
 set rows {
     {{MNTO MPB MPT MPTS} {pair} {MNS4 MNS3 MNSI MNS2 MNS1 MNC1 MNC2 MNCI}}
-    {{MNO1 MNO2 MNA2 MNA1 MNB1 MNB2}
+    {{MNO1 MNO2 MNA2 MNA1 MNB1 MNB2 MNW2 MNW1}
      {MNU2 MNR4 MNR2 MNL4 MND1 MNX1 MNSH MNX2 MND2 MNL3 MNR1 MNR3 MNU1}
      {MNK3 MNK5 MNK4 MNK2 MNK1 MNC4 MNC3}}
-    {{MPSI MPS1 MPS2 MPO1 MPO2 MPA2 MPA1 MPB1 MPB2}
+    {{MPSI MPS1 MPS2 MPO1 MPO2 MPA2 MPA1 MPB1 MPB2 MPW2 MPW1}
      {MPU2 MPL4 MPL2 MPL0 MPL1 MPL3 MPU1}
      {MPK3 MPK5 MPK4 MPK2 MPKS MPK1 MPC2 MPC1 MPCI}}
 }

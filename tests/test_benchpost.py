@@ -201,6 +201,7 @@ def test_tdec_takes_the_later_output_edge(tmp_path, monkeypatch, capsys):
     ("wrong_decision", "wrong decision"),
     ("missing_decision", "missing decision"),
     ("late_decision", "late decision"),
+    ("missing_latch", "LY never crosses VDDA/2"),
     ("garbled_wave", "expected 10 numbers"),
     ("missing_column", "no column ly"),
     ("overdrive_off_0p11", "-0.8900 mV from the trip point"),

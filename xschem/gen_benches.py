@@ -92,7 +92,7 @@ SAMPLE_HIGH, RESET, HIGH, LOW, OUTPUT, EDGE, INPUT_DELAY = 50, 20, 20, 15, 25, 0
 # saturating decisions before them, left both trip points unchanged at tt and ss_hot.
 PLAN = ["S+", "d+", "S-", "d-", "d-", "d+", "d+", "d-", "S+", "d-", "S-", "d+", "sample", "d-"]
 SEARCH_FIRST, SEARCH_SLOTS = 0, 4
-BRACKET_MV, SEARCH_STEPS = 2.5, 11
+BRACKET_MV, SEARCH_STEPS = 5, 12
 
 
 def timeline():

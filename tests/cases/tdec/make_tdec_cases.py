@@ -168,6 +168,7 @@ def main():
         "missing_decision": (good_log, wave(trips, outputs={k: v for k, v in OUTPUTS.items() if k != 7},
                                             latch={k: v for k, v in LATCH.items() if k != 7})),
         "late_decision": (good_log, wave(trips, outputs=late)),
+        "missing_latch": (good_log, wave(trips, latch={k: v for k, v in LATCH.items() if k != 8})),
         "garbled_wave": (good_log, good_wave.replace("\n", "\n7.5e-08 1.8 0 1.8 0 0 x 0 0 0\n", 1)),
         "missing_column": (good_log, wave(trips, drop="ly")),
         "overdrive_off_0p11": (good_log, wave(trips, offsets={11: 0.11})),
