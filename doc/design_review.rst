@@ -91,12 +91,12 @@ A review of the extracted comparator found the cases below. Each is repaired at 
      - Outcome
    * - CR1
      - The trip point after a high decision and after a low one differed by 1.0 mV at tt and 1.65 mV at ff_cold 3.6 V. The NOR gates of the SR latch loaded the two latch outputs unequally, through 5.9 fF of layout coupling each side.
-     - Each latch output drives one inverter (MPU1/MNU1, MPU2/MNU2), whose outputs SX and SY set a NAND SR latch. The SR latch and the output stage sit outside the mirrored core, so that Q and QB run in no channel beside LX and LY.
-     - The own row decision_memory bisects both trip points to 10 uV inside one ngspice run and holds their difference within 0.1 mV at every corner and both supply ends. It is met, at 0.068 mV at worst. The coupling of LX to Q is now under 0.3 fF.
+     - Each latch output drives two equal inverters (MPU/MNU, then MPW/MNW), whose outputs RX and RY set the NOR SR latch. The second inverters, the SR latch and the output stage sit outside the mirrored core, so that RX, RY, Q and QB run in no channel beside LX and LY.
+     - The own row decision_memory bisects both trip points to 10 uV inside one ngspice run and holds their difference within 0.1 mV at every corner and both supply ends. It is met (see the table below). One inverter into a NAND SR latch, tried first, left 0.29 mV on the schematic and 0.088 mV on the rc netlist at ff_hot 3.6 V.
    * - CR2
      - The decision-time bench timed only decisions after one of the other sign, read a clock that repeated every 195.1 ns as one of 35 ns, and timed OUTP alone.
      - comparator_tdec runs at the control's timing (20 ns evaluate, 15 ns reset). It times each sign after S+, S-, d+ and d- at 1 mV past the trip point of its own history, and takes the later of the two output edges. ``jelsa.benchpost tdec`` re-checks every search step and fails on a wrong, missing or late decision.
-     - The decision_time row is met at every point, at 10.97 ns at worst. tests/test_benchpost.py holds the checks to cases just past each limit.
+     - The decision_time row is met at every point, at 11.95 ns at worst. tests/test_benchpost.py holds the checks to cases just past each limit.
    * - CR3
      - The latch started 1.1 to 1.6 preamplifier time constants after the short opened, and the short left a gain of about 0.57.
      - The pull-up of the delay inverter is starved by MPKS, a mirror of IBIAS, and two small inverters sharpen the edge before the latch-enable driver. The preamplifier runs at 80 uA with smaller loads (1.5/1 um and 1/1 um) and latch inputs. The short (MNSH) is 12 um wide.
@@ -104,7 +104,7 @@ A review of the extracted comparator found the cases below. Each is repaired at 
    * - CR6
      - This kit names slow NMOS with fast PMOS "fs", so the shifter's worst case is fs at 3.6 V and not sf as R7 said.
      - R7 is restated. The locked corners already run fs at VDDA 3.6 V with VDDL 1.62 V.
-     - comparator_tdec prints both shifter delays at every point. At fs 3.6 V the CLKC shifter takes 0.84 ns and the SAMPLE shifter 1.63 ns, both less than at ss_hot 3.0 V.
+     - comparator_tdec prints both shifter delays at every point. At fs 3.6 V the CLKC shifter takes 0.81 ns and the SAMPLE shifter 1.67 ns (fs_hot), against 1.08 ns and 2.18 ns at their slowest (sf_cold 3.6 V).
    * - PR3
      - No comparator device was simulated with wire resistance.
      - ``make`` builds build/extracted/comparator_rc.spice (wire resistance on every net but the supplies, with the capacitors of Magic's c netlist), and the comparator cell signs off on it through ``extracted``.
@@ -121,11 +121,11 @@ The "after" figures are the worst over the nine corners and both supply ends, fr
      - Where
    * - decision_memory
      - 1.10 mV
-     - 0.068 mV
-     - ff_hot and sf_hot, 3.6 V
+     - 0.029 mV
+     - tt, 3.6 V
    * - latch_start
      - 1.11 tau
-     - 2.85 tau
+     - 3.19 tau
      - sf_hot, 3.0 V
    * - reset_gain
      - about 0.57
@@ -133,7 +133,7 @@ The "after" figures are the worst over the nine corners and both supply ends, fr
      - fs_hot, 3.0 V
    * - decision_time
      - 9.99 ns
-     - 10.97 ns
+     - 11.95 ns
      - ss_hot, 3.0 V
    * - noise
      - 137 uV
@@ -141,13 +141,13 @@ The "after" figures are the worst over the nine corners and both supply ends, fr
      - ff_hot, 3.0 V
    * - preamplifier time constant, pole and step
      - not measured
-     - 1.79 ns and 1.89 ns
+     - 1.79 ns and 1.88 ns
      - ss_hot, 3.0 V
 
 Review of the repairs
 ---------------------
 
-One reviewer, given only the requirements, the plan and a list of the repairs (the 80 uA tail, the buffers and NAND SR latch, the starved delay, the own rows and the rc netlist), worked the cases below. The reviewer found every repair sound.
+One reviewer, given only the requirements, the plan and a list of the repairs (the 80 uA tail, one inverter per latch output into a NAND SR latch, the starved delay, the own rows and the rc netlist), worked the cases below. The reviewer found every repair sound. The buffers were changed after the review to two inverters into a NOR SR latch (CR1).
 
 .. list-table::
    :header-rows: 1

@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the inverters that buffer the latch outputs, the NAND SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
@@ -13,17 +13,17 @@ These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V wher
 | row | worst | limit | where |
 | --- | --- | --- | --- |
 | noise (.noise, latch held in reset) | 164.6 uV (0.16 LSB) | 350 uV | ff_hot, 3.0 V |
-| decision_time, 1 mV past the trip point of each history | 10.97 ns | 15 ns | ss_hot, 3.0 V |
-| decision_memory (own row), trip after high minus trip after low | 0.068 mV | within 0.1 mV | ff_hot and sf_hot, 3.6 V |
-| latch_start (own row), latch delay over the preamplifier time constant | 2.85 | at least 2.5 | sf_hot, 3.0 V |
-| reset_gain (own row), gain while the output short is on | 0.13 | 0.2 | fs_hot, 3.0 V |
+| decision_time, 1 mV past the trip point of each history | 11.95 ns | 15 ns | ss_hot, 3.0 V |
+| decision_memory (own row), trip after high minus trip after low | 0.029 mV | within 0.1 mV | tt, 3.6 V |
+| latch_start (own row), latch delay over the preamplifier time constant | 3.19 | at least 2.5 | sf_hot, 3.0 V |
+| reset_gain (own row), gain while the output short is on | 0.130 | 0.2 | fs_hot, 3.0 V |
 | noise_prediction | NOISE_PREDICTION | 25 % | |
-| decision_time_prediction | TDEC_PREDICTION (unmet, pending) | 25 % | |
-| sampling_charge (own row) | SAMPLING_CHARGE | 0.5 fC | |
-| pair_input_cap (own row) | PAIR_CAP | 34 fF | |
+| decision_time_prediction | TDEC_PREDICTION | 25 % | |
+| sampling_charge (own row) | 0.38 fC | 0.5 fC | fs_hot |
+| pair_input_cap (own row) | 26.1 fF | 34 fF | ff_cold |
 | area of the cell (lvs) | AREA | | |
 
-The level shifters are slowest at ss_hot 3.0 V (CLKC 1.08 ns, SAMPLE 2.00 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.84 ns and 1.63 ns (fs_hot). The static noise case has not been run on the repaired cell. Its last run by hand, on the landed cell at tt, gave a ratio of 1.71 against the noise_static limit of 1.25.
+The trip point (stretch row trip_point) lies between -1.32 mV and -0.33 mV. The CLKC and SAMPLE level shifters are slowest at sf_cold 3.6 V (1.08 ns and 2.18 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.81 ns and 1.67 ns (fs_hot). The static noise case has not been run on the repaired cell. Its last run by hand, on the landed cell at tt, gave a ratio of 1.71 against the noise_static limit of 1.25.
 
 ## Setting up
 
