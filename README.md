@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and two comparator rows (noise_static and decision_time_prediction) are unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the inverters that buffer the latch outputs, the NAND SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (noise_static) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the inverters that buffer the latch outputs, the NAND SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
@@ -18,7 +18,7 @@ These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V wher
 | latch_start (own row), latch delay over the preamplifier time constant | 2.85 | at least 2.5 | sf_hot, 3.0 V |
 | reset_gain (own row), gain while the output short is on | 0.13 | 0.2 | fs_hot, 3.0 V |
 | noise_prediction | NOISE_PREDICTION | 25 % | |
-| decision_time_prediction | TDEC_PREDICTION (unmet, pending) | 25 % | |
+| decision_time_prediction | TDEC_PREDICTION | 25 % | |
 | sampling_charge (own row) | SAMPLING_CHARGE | 0.5 fC | |
 | pair_input_cap (own row) | PAIR_CAP | 34 fF | |
 | area of the cell (lvs) | AREA | | |
@@ -47,6 +47,32 @@ signoff simulates the comparator on build/extracted/comparator_rc.spice, which `
 The capacitors come from the first netlist because Magic's resistance extraction counts coupling capacitance twice. A net keeps its schematic name on its main piece, which is Magic's labelled node or else the piece that holds most of Magic's own capacitance, and its other pieces are named NET__n3 or NET__t4 after Magic's node names. The nets are matched through the device terminals, because Magic writes the devices of both netlists in the same order. The merge stops with the file and line on a line that it can't read, on a net of the c netlist that the rc netlist lacks, on a port list or order that differs and on a device that differs in model or size.
 
 To run a bench on Magic's c netlist instead, add `-D comparator_rc=` to `signoff sim`.
+
+## First-cut predictions
+
+The rows noise_prediction and decision_time_prediction compare the extracted comparator with the "predicted" table in sizing/comparator.json, which holds the noise and decision time at each corner's own supply. You write that table with `python3 -m jelsa.firstcut` from the project's root after `make all`. The command copies build/xschem/comparator.spice into build/firstcut/comparator.spice with one capacitor from every net but VSSA, VDDA and VDDL to VSSA, and then runs both benches on that copy:
+
+```
+signoff sim signoff/adc_core.toml comparator_noise comparator_tdec --schematic -D comparator_schematic=build/firstcut/comparator.spice
+```
+
+The capacitor of a net is the wiring model's value for its number of drain, gate and source terminals in the schematic. The model is the "wiring" entry of sizing/comparator.json:
+
+| field | value |
+| --- | --- |
+| base_ff | 1.502 fF |
+| per_terminal_ff | 3.801 fF |
+| rms_residual_ff | 6.54 fF over 33 nets |
+
+It was fitted on the cell drawn at commit fa7a286 rather than on the present one, so the predictions are not read off the layout that they are compared with. A net's wiring is the sum of Magic's capacitors on it, a coupling capacitor counted on both of its nets. To fit it again, check out the commit in a work tree of its own, run `make all` and `signoff extract signoff/adc_core.toml comparator` there, and run from this project's root:
+
+```
+python3 -m jelsa.firstcut fit-wiring OLD_TREE/build/extracted/comparator.spice OLD_TREE/build/xschem/comparator.spice
+```
+
+The fit prints every net with its residual. TAIL is the worst (28 fF above the fit), so its estimate is low.
+
+The first cut stops with a message, and writes nothing, when signoff sim exits with a status other than 0 or 1, when signoff reports a run that it reads as void, and when a log or a figure is missing or is not a finite number. Note that signoff sim exits with 1 whenever a row is unmet or not measured, and noise_static is never measured by these two benches, so that status alone is not a failure.
 
 ## gm/ID tables
 
