@@ -108,7 +108,7 @@ A review of the extracted comparator found the cases below. Each is repaired at 
    * - PR3
      - No comparator device was simulated with wire resistance.
      - ``make`` builds build/extracted/comparator_rc.spice (wire resistance on every net but the supplies, with the capacitors of Magic's c netlist), and the comparator cell signs off on it through ``extracted``.
-     - Every comparator row runs on the rc netlist. Its figures against the c netlist are in the table below.
+     - Every comparator row runs on the rc netlist, at 1,082 resistors. Against Magic's c netlist it adds about 0.1 ns to the decision time and 3 % to the noise at tt, ss_hot and ff_cold (README, Comparator extraction).
 
 The "after" figures are the worst over the nine corners and both supply ends, from ``signoff run signoff/adc_core.toml`` on the rc netlist in the working tree of the comparator-repair issue. The "before" figures are those of the landed cell: the memory from the new comparator_tdec on its c netlist at tt, latch_start and reset_gain from the review, and the rest from the CI run of the comparator issue.
 
@@ -160,7 +160,7 @@ One reviewer, given only the requirements, the plan and a list of the repairs (t
    * - DR1
      - The first-cut predictions come from the schematic, without the wiring that roughly halves the drawn cell's speed, and the plan's budget gives the comparator 50 uA against the 80 uA tail now.
      - high
-     - The first cut now simulates the schematic with a wire-load estimate (WIRE_LOAD_OUTCOME). The supply budget stays inside the 250 uA row, and the supply_current rows wait for the conversion bench.
+     - The first cut now simulates the schematic with a wire-load estimate fitted on the cell drawn before this repair, and both prediction rows are met (13.4 % and 3.1 % at worst). The tail current stays inside the 250 uA row, and the supply_current rows wait for the conversion bench.
    * - DR2
      - No row holds the fitted decision sigma to 350 uV, which the plan's review (PR2) asked for.
      - medium
@@ -259,7 +259,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D4
      - After layout the decision time roughly doubles, so a schematic-level prediction misses the 25 % prediction row.
      - high
-     - The decision_time_prediction row misses (86 % at ss_hot) and is on signoff/pending until jelsa size comparator carries a wiring estimate. The layout was made symmetric and its clock wiring shorter, and the decision time is 10.0 ns at worst against the 12 ns target.
+     - The first cut now simulates the schematic with a wire-load estimate fitted on the previously drawn cell (see the README, First-cut predictions). decision_time_prediction is met at 13.4 % at worst (ff_cold) and noise_prediction at 3.1 % (ss_hot).
    * - D5
      - .noise with the latch held in reset gives the settled preamplifier noise. At a latch delay of two to three preamplifier time constants the decision sees 2 % to 25 % more, depending on corner.
      - medium

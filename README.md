@@ -8,7 +8,7 @@ The comparator cell is drawn, passes DRC, LVS and extraction, and meets its nois
 
 ## Comparator figures
 
-These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` on the rc netlist (see Comparator extraction), run in the working tree of the comparator-repair issue.
+These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` on the rc netlist (see Comparator extraction), run in the working tree of the comparator-repair issue. The two prediction errors set the predictions that `python3 -m jelsa.firstcut` wrote after that run against the run's own figures at tt, ss_hot and ff_cold.
 
 | row | worst | limit | where |
 | --- | --- | --- | --- |
@@ -17,11 +17,11 @@ These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V wher
 | decision_memory (own row), trip after high minus trip after low | 0.029 mV | within 0.1 mV | tt, 3.6 V |
 | latch_start (own row), latch delay over the preamplifier time constant | 3.19 | at least 2.5 | sf_hot, 3.0 V |
 | reset_gain (own row), gain while the output short is on | 0.130 | 0.2 | fs_hot, 3.0 V |
-| noise_prediction | NOISE_PREDICTION | 25 % | |
-| decision_time_prediction | TDEC_PREDICTION | 25 % | |
+| noise_prediction, against the first cut with its wire-load estimate | 3.1 % | 25 % | ss_hot |
+| decision_time_prediction, against the same | 13.4 % | 25 % | ff_cold |
 | sampling_charge (own row) | 0.38 fC | 0.5 fC | fs_hot |
 | pair_input_cap (own row) | 26.1 fF | 34 fF | ff_cold |
-| area of the cell (lvs) | AREA | | |
+| area of the cell (lvs) | 3,858 um2 | | |
 
 The trip point (stretch row trip_point) lies between -1.32 mV and -0.33 mV. The CLKC and SAMPLE level shifters are slowest at sf_cold 3.6 V (1.08 ns and 2.18 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.81 ns and 1.67 ns (fs_hot). The static noise case has not been run on the repaired cell. Its last run by hand, on the landed cell at tt, gave a ratio of 1.71 against the noise_static limit of 1.25.
 
@@ -47,6 +47,14 @@ signoff simulates the comparator on build/extracted/comparator_rc.spice, which `
 The capacitors come from the first netlist because Magic's resistance extraction counts coupling capacitance twice. A net keeps its schematic name on its main piece, which is Magic's labelled node or else the piece that holds most of Magic's own capacitance, and its other pieces are named NET__n3 or NET__t4 after Magic's node names. The nets are matched through the device terminals, because Magic writes the devices of both netlists in the same order. The merge stops with the file and line on a line that it can't read, on a net of the c netlist that the rc netlist lacks, on a port list or order that differs and on a device that differs in model or size.
 
 To run a bench on Magic's c netlist instead, add `-D comparator_rc=` to `signoff sim`.
+
+The table compares the two netlists at tt and the two extreme corners. The rc figures come from the `signoff run` of the comparator-repair issue, and the c figures from `signoff sim signoff/adc_core.toml comparator_noise comparator_tdec --corner CORNER -D comparator_rc=` on the same layout. Wire resistance adds about 0.1 ns to the decision time and 3 % to the noise, whose resistors add their own thermal noise.
+
+| corner | noise_uv, c / rc | tdec_ns, c / rc | trip_mv, c / rc | memory_mv, c / rc | latch_start_tau, c / rc |
+| --- | --- | --- | --- | --- | --- |
+| tt, 3.3 V | 138.9 / 143.4 | 9.91 / 10.01 | -0.718 / -0.708 | 0 / 0 | 4.14 / 4.12 |
+| ss_hot, 3.0 V | 153.5 / 157.9 | 11.85 / 11.95 | -0.542 / -0.532 | 0 / 0 | 3.37 / 3.35 |
+| ff_cold, 3.6 V | 127.6 / 132.2 | 8.89 / 8.98 | -1.025 / -1.021 | -0.010 / 0 | 5.17 / 5.13 |
 
 ## First-cut predictions
 
