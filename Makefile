@@ -83,4 +83,4 @@ signoff: all
 	signoff run signoff/csa.toml
 
 clean:
-	rm -rf build/xschem build/gds build/layout build/signoff build/extracted build/rtl
+	rm -rf build/xschem build/gds build/layout build/signoff build/extracted build/rtl build/firstcut
