@@ -192,7 +192,7 @@ One reviewer, given only the requirements, the plan and a list of the repairs (t
    * - DR9
      - The plan's comparator section still says that the comparator is extracted with capacitance only, and the corners' res and cap settings should be stated for the rc netlist.
      - low
-     - The plan is outside this repository. signoff applies each corner's res and cap models to the rc netlist, since the netlist holds only geometry-derived R and C and the kit's device models.
+     - Open in part. The plan is outside this repository. The rc netlist holds the wiring R and C of one nominal extraction, and a corner's res and cap settings select the kit's device models only, so the wiring itself is not varied over the corners.
 
 Cases from a second review of the plan
 --------------------------------------
