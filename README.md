@@ -280,21 +280,20 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes. The figures below were measured on an 8-core machine. The table row comes from a .ci/run on a clean clone with an empty HOME in the tables issue. The whole-run row comes from the same kind of run in the model issue, and the pytest, Icarus and shaping-check rows from those stages timed alone with `time` in the working tree afterwards (the Icarus row with its build and vectors). The other rows come from the comparator issue, each stage timed alone with `time`.
+CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes. The figures below were measured on an 8-core machine in a clean clone of the comparator-repair issue with an empty HOME: the whole-run row from its .ci/run under `/usr/bin/time`, and the other rows from each stage run alone with `/usr/bin/time` in the same clone afterwards. The table row is the tables issue's, because the sweep has not changed since.
 
 | stage | CPU-minutes | wall time on 8 cores |
 | --- | --- | --- |
 | gm/ID tables, both families, empty cache (make tables) | 5.0 | 63 s |
-| pytest | 1.4 | 56 s |
-| Icarus testbench of the control, two runs (make test-rtl) | 0.2 | 11 s |
+| netlists, layout and rc extraction (make netlists layout extracted) | 0.6 | 37 s |
+| pytest | 1.6 | 72 s |
+| Icarus testbench of the control, two runs (make test-rtl) | 0.2 | 12 s |
 | shaping check of the model (make check-shaping) | 0.1 | 5 s |
-| netlists and layout (make netlists layout) | 0.3 | 16 s |
-| signoff adc_core drc, lvs, pex | 0.2 | 11 s |
-| signoff adc_core spec benches (27 noise, 21 decision-time and 9 sampling runs) | 15.0 | 2.2 min |
-| signoff adc_core faults, after the spec check of the same run | about 3 | 45 s |
-| signoff csa | under 0.1 | 1 s |
-| whole .ci/run | 28.3 | 6.1 min |
+| guard-ring check (make check-guard-ring) | under 0.1 | 0.4 s |
+| signoff adc_core: drc, lvs and pex, the spec benches (27 noise, 21 decision-time and 9 sampling runs on the rc netlist, 473 s) and the faults (178 s) | 55.9 | 10.9 min |
+| signoff csa | under 0.1 | 1.5 s |
+| whole .ci/run | 59.3 | 12.5 min |
 
-The serial path (the tables, the netlists and layout, pytest, the Icarus testbench, the shaping check, the longest bench run and the fault builds) is about 5 minutes, so the serial path plus half the CPU-minutes is about 19 minutes, within the 45-minute rule. On 2 cores the g5v0d10v5 sweep alone takes about 150 s (see Sweep time). The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs about 15 CPU-minutes, because it first repeats the clean runs that the faults are judged against.
+The decision-time runs take most of the sign-off's CPU time, each about 1.5 to 2.3 minutes on the rc netlist, because each holds 12 bisection transients and a timing run of 13 decisions. The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest decision-time run and the fault builds) is about 8 minutes, so the serial path plus half the CPU-minutes is about 38 minutes, within the 45-minute rule. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above, because it first repeats the clean runs that the faults are judged against.
 
-The static noise case (bench comparator_static) is not run in CI. It costs about 13 CPU-minutes for one corner, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
+The static noise case (bench comparator_static) is not run in CI. It cost about 13 CPU-minutes for one corner on the landed comparator, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
