@@ -158,12 +158,15 @@ def test_input_capacitance_is_the_larger_case(tmp_path, monkeypatch, capsys, hel
 
 TDEC_CASES = Path(__file__).parent / "cases" / "tdec"
 
+# The cases keep the bench's log as run_log.txt, so that no log file is committed
+BENCH_NAMES = {"run_log.txt": "run.log"}
+
 
 def run_tdec(monkeypatch, folder, case="good"):
     """Run the tdec post on the good synthetic run with the named case's files laid over it."""
     for source in (TDEC_CASES / "good", TDEC_CASES / case):
         for path in source.iterdir():
-            shutil.copy(path, folder / path.name)
+            shutil.copy(path, folder / BENCH_NAMES.get(path.name, path.name))
     sizing = folder / "sizing.json"
     sizing.write_text(json.dumps(SIZING))
     monkeypatch.setenv("SIGNOFF_DIR", str(folder))
@@ -223,7 +226,7 @@ def test_tdec_overdrive_just_inside_passes(tmp_path, monkeypatch):
 @pytest.mark.parametrize("name", ["run.log", "tdec_wave.txt"])
 def test_tdec_missing_file_fails(tmp_path, monkeypatch, name):
     for path in (TDEC_CASES / "good").iterdir():
-        shutil.copy(path, tmp_path / path.name)
+        shutil.copy(path, tmp_path / BENCH_NAMES.get(path.name, path.name))
     (tmp_path / name).unlink()
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     monkeypatch.setenv("SIGNOFF_CORNER", "tt")

@@ -1,7 +1,8 @@
 """Synthetic comparator_tdec runs"""
 
-# This script generated the run.log and tdec_wave.txt files in the folders beside it. The folder good holds a whole
-# run; every other folder holds only the files that differ from it. Run it again after changing a case:
+# This script generated the run_log.txt (the bench's run.log) and tdec_wave.txt files in the folders beside it.
+# The folder good holds a whole run; every other folder holds only the files that differ from it. Run it again after
+# changing a case:
 #   python3 tests/cases/tdec/make_tdec_cases.py
 
 from pathlib import Path
@@ -180,7 +181,7 @@ def main():
     for case, (text, waveform) in cases.items():
         folder = HERE / case
         folder.mkdir(exist_ok=True)
-        for name, content, good in (("run.log", text, good_log), ("tdec_wave.txt", waveform, good_wave)):
+        for name, content, good in (("run_log.txt", text, good_log), ("tdec_wave.txt", waveform, good_wave)):
             path = folder / name
             if case == "good" or content != good:
                 path.write_text(content)
