@@ -39,11 +39,15 @@ build/gds/comparator.gds: layout/comparator.tcl layout/lib.tcl sizing/comparator
 all: extracted
 extracted: build/extracted/comparator_rc.spice
 
-build/extracted/comparator_rc.spice: build/gds/comparator.gds build/xschem/comparator.spice layout/extract_rc.tcl src/jelsa/rcnetlist.py
+build/extracted/comparator_rc_full.spice: build/gds/comparator.gds build/xschem/comparator.spice layout/extract_rc.tcl src/jelsa/rcnetlist.py
 	signoff extract signoff/adc_core.toml -D comparator_rc= comparator
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) layout/extract_rc.tcl > build/extract_rc.log 2>&1 || { tail -20 build/extract_rc.log; exit 1; }
 	@grep '^extract_rc:' build/extract_rc.log
 	PYTHONPATH=src $(PYTHON) -m jelsa.rcnetlist build/extracted/comparator_rc/comparator.spice build/extracted/comparator.spice -o $@
+
+# Merge the fingers and fold the wiring resistors into the netlist that signoff simulates
+build/extracted/comparator_rc.spice: build/extracted/comparator_rc_full.spice src/jelsa/rcreduce.py src/jelsa/rcnetlist.py
+	PYTHONPATH=src $(PYTHON) -m jelsa.rcreduce $< -o $@
 
 # Tests and sign-off
 test: all pytest test-rtl check-guard-ring check-shaping signoff

@@ -92,7 +92,7 @@ A review of the extracted comparator found the cases below. Each is repaired at 
    * - CR1
      - The trip point after a high decision and after a low one differed by 1.0 mV at tt and 1.65 mV at ff_cold 3.6 V. The NOR gates of the SR latch loaded the two latch outputs unequally, through 5.9 fF of layout coupling each side.
      - Each latch output drives two equal inverters (MPU/MNU, then MPW/MNW), whose outputs RX and RY set the NOR SR latch. The second inverters, the SR latch and the output stage sit outside the mirrored core, so that RX, RY, Q and QB run in no channel beside LX and LY.
-     - The own row decision_memory bisects both trip points to 10 uV inside one ngspice run and holds their difference within 0.1 mV at every corner and both supply ends. It is met (see the table below). One inverter into a NAND SR latch, tried first, left 0.29 mV on the schematic and 0.088 mV on the rc netlist at ff_hot 3.6 V.
+     - The own row decision_memory searches both trip points to 10 uV inside one ngspice run and holds their difference within 0.1 mV at every corner and both supply ends. It is met (see the table below). One inverter into a NAND SR latch, tried first, left 0.29 mV on the schematic and 0.088 mV on the rc netlist at ff_hot 3.6 V.
    * - CR2
      - The decision-time bench timed only decisions after one of the other sign, read a clock that repeated every 195.1 ns as one of 35 ns, and timed OUTP alone.
      - comparator_tdec runs at the control's timing (20 ns evaluate, 15 ns reset). It times each sign after S+, S-, d+ and d- at 1 mV past the trip point of its own history, and takes the later of the two output edges. ``jelsa.benchpost tdec`` re-checks every search step and fails on a wrong, missing or late decision.
@@ -105,10 +105,18 @@ A review of the extracted comparator found the cases below. Each is repaired at 
      - This kit names slow NMOS with fast PMOS "fs", so the shifter's worst case is fs at 3.6 V and not sf as R7 said.
      - R7 is restated. The locked corners already run fs at VDDA 3.6 V with VDDL 1.62 V.
      - comparator_tdec prints both shifter delays at every point. At fs 3.6 V the CLKC shifter takes 0.81 ns and the SAMPLE shifter 1.67 ns (fs_hot), against 1.08 ns and 2.18 ns at their slowest (sf_cold 3.6 V).
+   * - CR13
+     - The 21 decision-time runs cost about 30 of CI's 47 CPU-minutes. The rc netlist costs 112 CPU-s per simulated microsecond against about 40 for the c netlist, and it holds 122 transistors where the schematic has 69.
+     - ``python -m jelsa.rcreduce`` merges the fingers of each device into one instance and removes every resistor node that carries no device terminal, capacitor or port, which leaves 69 devices, 399 resistors and 191 nodes of 122, 1,082 and 883. The decision-time search runs one history at a time and takes each input from the zero of the latch outputs' difference, so it closes after 6 tests after high and 2 after low, where the bisection ran 12 transients of both. Both comparator benches take their steps from the truncation error under a step limit.
+     - Against the full rc netlist at tt, ss_hot 3.0 V and ff_cold 3.6 V the reduced one moves the decision time by at most 0.8 ps, the noise by 0.03 %, the memory by 1.7 uV and the latch start by 0.25 %, and costs 2.0 to 2.6 times less per simulated microsecond at the same step (README, Comparator extraction). ``signoff run`` gives every comparator row the verdict that it had before on the reduced netlist. tests/test_rcreduce.py holds the reduction to hand cases (a chain, a star, nodes that must stay, fingers that must stay apart, a limit just inside and just past 2 kOhm, bad inputs), and tests/test_benchpost.py holds the search's re-check to cases just inside and outside its bracket and its closing width.
+   * - PR7
+     - At full coverage the plan's budget read 83 to 150 CPU-minutes, over the 45-minute target on 2 cores.
+     - An allocation per bench, and each issue records its measured figure.
+     - The README's CI budget gives each bench and build step with its runs, its measured CPU time and the plan's allocation, measured on a clean clone.
    * - PR3
      - No comparator device was simulated with wire resistance.
      - ``make`` builds build/extracted/comparator_rc.spice (wire resistance on every net but the supplies, with the capacitors of Magic's c netlist), and the comparator cell signs off on it through ``extracted``.
-     - Every comparator row runs on the rc netlist, at 1,082 resistors. Against Magic's c netlist it adds about 0.1 ns to the decision time and 3 % to the noise at tt, ss_hot and ff_cold (README, Comparator extraction).
+     - Every comparator row runs on the rc netlist, reduced since CR13 to 399 resistors from Magic's 1,082. Against Magic's c netlist it adds about 0.1 ns to the decision time and 3 % to the noise at tt, ss_hot and ff_cold (README, Comparator extraction).
 
 The "after" figures are the worst over the nine corners and both supply ends, from ``signoff run signoff/adc_core.toml`` on the rc netlist in the working tree of the comparator-repair issue. The "before" figures are those of the landed cell: the memory from the new comparator_tdec on its c netlist at tt, latch_start and reset_gain from the review, and the rest from the CI run of the comparator issue.
 
@@ -271,7 +279,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D7
      - Measuring from the trip point is sound, but a 10 mV prior input does not test recovery from a saturating residue, and the offset itself is held by no row.
      - medium
-     - The prior input is now 1 V. The ramp search is replaced by a bisection of the trip point after a high and after a low decision, to about 10 uV, inside the one ngspice run of the bench. Their mean is the stretch row trip_point, and their difference is held within 0.1 mV by the own row decision_memory.
+     - The prior input is now 1 V. The ramp search is replaced by a search of the trip point after a high and after a low decision, to 10 uV, inside the one ngspice run of the bench (a bisection at first, guided by the latch outputs since CR13). Their mean is the stretch row trip_point, and their difference is held within 0.1 mV by the own row decision_memory.
    * - D8
      - C6 removes the only check on the noise figure. Two levels at 1.5 sigma about the trip point with 200 decisions each would give about 7 % sigma error, still over the CI budget at about 24 CPU-minutes.
      - medium

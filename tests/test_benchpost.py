@@ -192,6 +192,15 @@ def test_tdec_good_run_gives_hand_computed_times(tmp_path, monkeypatch, capsys):
     assert values["prediction_error_pct"] == pytest.approx(15)
 
 
+def test_tdec_reports_the_cost_of_its_timing_run(tmp_path, monkeypatch, capsys):
+    print("4.2 s over the synthetic run's span gives the CPU seconds per simulated microsecond")
+    assert run_tdec(monkeypatch, tmp_path) == 0
+    values = figures(capsys.readouterr().out)
+    span_us = float((TDEC_CASES / "good" / "tdec_wave.txt").read_text().split()[-10]) * 1e6
+    assert values["timing_cpu_s"] == 4.2 and values["timing_iterations"] == 18000
+    assert values["cpu_s_per_us"] == pytest.approx(4.2 / span_us, rel=1e-5)
+
+
 def test_tdec_takes_the_later_output_edge(tmp_path, monkeypatch, capsys):
     print("decision 9 has OUTP later (3.0 against 2.4 ns), decision 7 has OUTN later (2.6 against 2.0 ns)")
     assert run_tdec(monkeypatch, tmp_path) == 0
@@ -211,6 +220,8 @@ def test_tdec_takes_the_later_output_edge(tmp_path, monkeypatch, capsys):
     ("garbled_search", "garbled line"),
     ("wrong_bound", "moved the wrong bound"),
     ("search_open", "did not close"),
+    ("missing_cost", "prints 0 lines 'Transient iterations = number'"),
+    ("garbled_cost", "'4.2s' is not a finite number"),
 ])
 def test_tdec_bad_run_fails(tmp_path, monkeypatch, capsys, case, says):
     print(f"the case {case} must fail with '{says}'")
@@ -235,9 +246,64 @@ def test_tdec_missing_file_fails(tmp_path, monkeypatch, name):
 
 
 @pytest.mark.parametrize("low_end, high_end", [(1, 1), (0, 0)])
-def test_bracket_end_on_the_wrong_side_fails(low_end, high_end):
-    print("the -5 mV end must decide low and the +5 mV end high")
+def test_search_that_never_decides_both_ways_fails(low_end, high_end):
+    print("a search whose every input decides the same way has no bracket")
     levels = {0: (0.0, 1.8), 1: (1.8, 0.0)}
     steps = [(0, -5.0, low_end, *levels[low_end]), (1, 5.0, high_end, *levels[high_end])]
-    with pytest.raises(benchpost.BenchError, match="bracket ends"):
+    with pytest.raises(benchpost.BenchError, match="never decided both ways"):
         benchpost.check_search("high", steps, 1.8)
+
+
+@pytest.mark.parametrize("first, second", [(-0.6, -0.8), (-0.8, -0.6)])
+def test_search_with_a_high_below_a_low_fails(first, second):
+    print(f"{first} mV and then {second} mV: the lower input decides high and the higher one low")
+    high_first = first < second
+    steps = [(0, first, int(high_first), *((1.8, 0.0) if high_first else (0.0, 1.8))),
+             (1, second, int(not high_first), *((0.0, 1.8) if high_first else (1.8, 0.0)))]
+    with pytest.raises(benchpost.BenchError, match="decides"):
+        benchpost.check_search("high", steps, 1.8)
+
+
+def test_search_widened_on_one_side_closes():
+    print("both seed inputs decide high, the widened one low, then two inputs close the bracket")
+    steps = [(0, -0.65, 1, 1.8, 0.0), (1, -0.55, 1, 1.8, 0.0), (2, -1.1, 0, 0.0, 1.8),
+             (3, -0.704, 0, 0.0, 1.8), (4, -0.696, 1, 1.8, 0.0)]
+    assert benchpost.check_search("low", steps, 1.8) == pytest.approx(-0.7, abs=1e-9)
+
+
+def search_steps_with(inputs, trip=-0.7):
+    """Search steps of an ideal comparator at the given inputs, after the bracket ends."""
+    steps = [(0, -5.0, 0, 0.0, 1.8), (1, 5.0, 1, 1.8, 0.0)]
+    for step, value in enumerate(inputs, 2):
+        high = value > trip
+        steps.append((step, value, int(high), 1.8 if high else 0.0, 0.0 if high else 1.8))
+    return steps
+
+
+@pytest.mark.parametrize("inside_mv, passes", [(0.000002, True), (0.0000005, False), (0.0, False)])
+def test_search_input_must_lie_inside_its_bracket(inside_mv, passes):
+    print(f"an input {inside_mv} mV inside the bracket against the 0.000001 mV tolerance")
+    steps = search_steps_with([-0.9, -0.6, -0.705, -0.6955, -0.705 + inside_mv])
+    if passes:
+        assert benchpost.check_search("high", steps, 1.8) == pytest.approx(-0.70025 + inside_mv / 2, abs=1e-9)
+    else:
+        with pytest.raises(benchpost.BenchError, match="outside the bracket"):
+            benchpost.check_search("high", steps, 1.8)
+
+
+@pytest.mark.parametrize("width_mv, passes", [(0.0100, True), (0.0101, False)])
+def test_search_closes_at_the_memory_resolution(width_mv, passes):
+    print(f"a last bracket {width_mv} mV wide against the 0.01 mV that the memory row needs")
+    steps = search_steps_with([-0.9, -0.6, -0.705, -0.705 + width_mv])
+    if passes:
+        assert benchpost.check_search("high", steps, 1.8) == pytest.approx(-0.705 + width_mv / 2, abs=1e-9)
+    else:
+        with pytest.raises(benchpost.BenchError, match="did not close"):
+            benchpost.check_search("high", steps, 1.8)
+
+
+def test_search_keeps_the_lowest_high_before_the_bracket_closes():
+    print("-0.65 and -0.55 mV both decide high, so -0.6 mV after a low at -1.1 mV lies outside the bracket")
+    steps = [(0, -0.65, 1, 1.8, 0.0), (1, -0.55, 1, 1.8, 0.0), (2, -1.1, 0, 0.0, 1.8), (3, -0.6, 1, 1.8, 0.0)]
+    with pytest.raises(benchpost.BenchError, match="outside the bracket from -1.1 mV to -0.65 mV"):
+        benchpost.check_search("low", steps, 1.8)

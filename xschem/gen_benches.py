@@ -8,14 +8,17 @@ from gen_comparator import symbol  # noqa: E402
 
 MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
 
-SUPPLIES = """.param vdd=3.3 vddl=1.8 vcm=1.25
-VA VDDA 0 {vdd}
-VL VDDL 0 {vddl}
+VCM = 1.25
+
+SUPPLIES = f""".param vdd=3.3 vddl=1.8 vcm={VCM}
+VA VDDA 0 {{vdd}}
+VL VDDL 0 {{vddl}}
 IB IBIAS 0 10u
 CP OUTP 0 10f
 CN OUTN 0 10f"""
 
 NOISE = SUPPLIES + """
+.option reltol=1e-4 trtol=1
 .param clk=1 rforce=1 step=0
 VC CLKC 0 dc {vddl*clk} pwl(0 0 20n 0 20.1n {vddl})
 VS SAMPLE 0 0
@@ -50,7 +53,7 @@ set tau_s = $&tau_ns
 * Check the time constant on the 63 % point of a step response, 10 ns after the short opens
 alterparam step=1m
 reset
-tran 20p 60n
+tran 20p 60n 0 0.2n
 let swing = v(xdut.pop) - v(xdut.pon)
 let settled = swing[length(swing) - 1]
 let level = swing[0] + 0.6321*(settled - swing[0])
@@ -72,7 +75,7 @@ print reset_gain
 alterparam clk=1
 alterparam rforce=1e12
 reset
-tran 20p 40n
+tran 20p 40n 0 0.2n
 let opened = 0.25*v(vdda)[0]
 let enabled = 0.75*v(vdda)[0]
 meas tran release when v(xdut.ckb)=$&opened fall=1
@@ -86,13 +89,30 @@ print latch_delay_ns latch_start_tau
 SAMPLE_HIGH, RESET, HIGH, LOW, OUTPUT, EDGE, INPUT_DELAY = 50, 20, 20, 15, 25, 0.1, 1
 
 # The timing run. S is saturating, d lies 1 mV past the trip point of the decision before it, so that d+ and d- each
-# follow S+, S-, d+ and d-. The last d follows a sampling phase and lies 1 mV past the mean trip point.
-# Decisions 0 to 3 are also the search's: S+ and the test after high, then S- and the test after low. The run starts
+# follow S+, S-, d+ and d-. The last d follows a sampling phase and lies 1 mV past the mean trip point. The run starts
 # from the operating point in reset, with no sampling phase, because a sampling phase before each half, or two more
 # saturating decisions before them, left both trip points unchanged at tt and ss_hot.
 PLAN = ["S+", "d+", "S-", "d-", "d-", "d+", "d+", "d-", "S+", "d-", "S-", "d+", "sample", "d-"]
-SEARCH_FIRST, SEARCH_SLOTS = 0, 4
-BRACKET_MV, SEARCH_STEPS = 5, 12
+
+# The trip-point search runs the first two slots of the plan alone, a saturating decision and then the test. Both
+# inputs are set by altering the PWL of VP and VM from a vector, which needs no reset and keeps every digit, where a DC
+# source in series stopped the operating point of Magic's full rc netlist. The search after high starts from +-5 mV,
+# the one after low from just under half the closing width either side of the trip point after high, and a side
+# that does not decide as expected is widened tenfold. Once both sides are known, the next input lies a gap beyond
+# the zero of LY - LX, interpolated between the bracket ends at the latest instant where both are under
+# LATCH_LINEAR_V, on the far side from the bound that moved last. The gap is WIDE_GAP of the bracket down to
+# NARROW_MV and just under half the closing width below it, held within the closing width of the bound that moved
+# last, so that one more decision the other way closes the search. Where one bound moved twice in a row, the next
+# input is the middle instead.
+BRACKET_MV, SEARCH_WIDTH_MV, SEARCH_LIMIT = 5, 0.01, 16
+WIDE_GAP, NARROW_MV, LATCH_LINEAR_V = 0.02, 2, 0.3
+
+# Both runs take their steps from the local truncation error at trtol 1, with the step held under MAX_STEP_NS. At
+# SEARCH_RELTOL the test decided every input of a 2 uV grid about the trip point as a fixed 25 ps step did (ff_cold,
+# 3.6 V), where a fixed 0.1 ns step moved the trip point by 7 uV. The two ends at +-5 mV only check the bracket
+# and run at ENDS_RELTOL. At TIMING_RELTOL every edge of the timing run lay within 11 ps of a fixed 10 ps step (tt).
+SEARCH_GRID_NS, TIMING_STEP_NS, MAX_STEP_NS = 0.1, 0.05, 0.5
+SEARCH_RELTOL, ENDS_RELTOL, TIMING_RELTOL = 1e-4, 1e-3, 3e-4
 
 
 def timeline():
@@ -149,11 +169,146 @@ def alterparams(values, indent=""):
 
 
 SAMPLES, RISES, END = timeline()
-SEARCH_RISES = RISES[SEARCH_FIRST:SEARCH_FIRST + SEARCH_SLOTS]
-READS = " ".join(f"{rise + HIGH - EDGE:g}n" for rise in SEARCH_RISES)
+SEARCH_END = RISES[1] + HIGH
+TEST_FIRST, TEST_READ = round(RISES[1] / SEARCH_GRID_NS), round((RISES[1] + HIGH - EDGE) / SEARCH_GRID_NS)
+SATURATING_READ = round((RISES[0] + HIGH - EDGE) / SEARCH_GRID_NS)
+
+
+def search(key, name, sign, centre, reach, coarse):
+    """Control lines of one history's search: a saturating decision of that sign, then the test, until it closes.
+    The first coarse inputs run at ENDS_RELTOL."""
+    change = RISES[0] + HIGH + INPUT_DELAY
+    return f"""
+* Search the trip point after {name}, from {centre} with the ends {reach} mV either side
+let wave_p = vector(6)
+let wave_n = vector(6)
+let wave_p[2] = {change:g}e-9
+let wave_p[4] = {change + EDGE:g}e-9
+let wave_p[1] = {VCM} {sign} 0.5
+let wave_p[3] = wave_p[1]
+let wave_n[2] = wave_p[2]
+let wave_n[4] = wave_p[4]
+let wave_n[1] = {VCM} {"-" if sign == "+" else "+"} 0.5
+let wave_n[3] = wave_n[1]
+let centre = {centre}
+
+* Start with both bounds unknown
+let lo = -1e3
+let hi = 1e3
+let ylo = vector({TEST_READ - TEST_FIRST + 1})
+let yhi = vector({TEST_READ - TEST_FIRST + 1})
+let reach = {reach}
+let moved = 0
+let twice = 0
+let open = 1
+let step = 0
+repeat {SEARCH_LIMIT}
+
+* Choose the input: the two ends first, then widen a side that is missing, then close in
+  option reltol={SEARCH_RELTOL:g}
+  if step lt {coarse}
+    option reltol={ENDS_RELTOL:g}
+  end
+  let probe = centre - reach
+  if step eq 1
+    let probe = centre + reach
+  end
+  if step ge 2 and hi gt 999
+    let reach = 10*reach
+    let probe = lo + reach
+    if probe gt {BRACKET_MV}
+      let probe = {BRACKET_MV}
+    end
+  end
+  if step ge 2 and lo lt -999
+    let reach = 10*reach
+    let probe = hi - reach
+    if probe lt -{BRACKET_MV}
+      let probe = -{BRACKET_MV}
+    end
+  end
+  if step ge 2 and hi lt 999 and lo gt -999
+    let width = hi - lo
+    let estimate = (lo + hi)/2
+    let usable = (abs(ylo) le linear)*(abs(yhi) le linear)*(ylo lt 0)*(yhi gt 0)
+    if vecmax(usable) gt 0
+      let latest = vecmax(usable*ramp)
+      let estimate = lo - width*ylo[latest]/(yhi[latest] - ylo[latest])
+    end
+    let gap = gap_least
+    if width gt {NARROW_MV}
+      let gap = width*{WIDE_GAP}
+    end
+    let probe = estimate - moved*gap
+    let closing = lo + {0.95 * SEARCH_WIDTH_MV:g}
+    if width le {NARROW_MV} and moved eq -1 and closing gt estimate
+      let probe = (probe + closing - abs(probe - closing))/2
+    end
+    let closing = hi - {0.95 * SEARCH_WIDTH_MV:g}
+    if width le {NARROW_MV} and moved eq 1 and closing lt estimate
+      let probe = (probe + closing + abs(probe - closing))/2
+    end
+    if twice eq 1
+      let probe = (lo + hi)/2
+    end
+    let margin = 0.05*(gap + width - abs(gap - width))/2
+    if margin lt 2e-5
+      let margin = 2e-5
+    end
+    let probe = (probe + lo + margin + abs(probe - lo - margin))/2
+    let probe = (probe + hi - margin - abs(probe - hi + margin))/2
+  end
+  let probe = floor(probe*1e5 + 0.5)/1e5
+
+* Apply it and run the saturating decision and the test
+  let wave_p[5] = {VCM} + probe/2000
+  let wave_n[5] = {VCM} - probe/2000
+  alter @vp[pwl] = wave_p
+  alter @vm[pwl] = wave_n
+  tran {SEARCH_GRID_NS}n {SEARCH_END:g}n 0 {MAX_STEP_NS}n
+  let half = v(vddl)[0]/2
+  linearize v(outp) v(outn) v(xdut.lx) v(xdut.ly)
+  let outp_read = v(outp)[{TEST_READ}]
+  let outn_read = v(outn)[{TEST_READ}]
+  let decided = outp_read gt half
+  let saturated = v(outp)[{SATURATING_READ}] gt half
+  let difference = v(xdut.ly)[{TEST_FIRST},{TEST_READ}] - v(xdut.lx)[{TEST_FIRST},{TEST_READ}]
+  echo tdec_search {name} $&step $&probe $&decided $&outp_read $&outn_read
+  if saturated ne {1 if sign == "+" else 0}
+    echo Error: tdec search step $&step gave a wrong saturating decision before the test after {name}
+    let failed = 1
+  end
+
+* Move the bound that the decision gives
+  if decided eq 1
+    let hi = probe
+    let yhi = difference
+    let twice = moved eq 1
+    let moved = 1
+  else
+    let lo = probe
+    let ylo = difference
+    let twice = moved eq -1
+    let moved = -1
+  end
+  destroy all
+  let step = step + 1
+  if hi - lo le {SEARCH_WIDTH_MV * 1.0001:g}
+    let open = 0
+  end
+  if failed eq 1 or open eq 0
+    break
+  end
+end
+if open eq 1 and failed eq 0
+  echo Error: tdec search: the bracket after {name} is still open after $&step steps
+  let failed = 1
+end
+let trip_{key} = (lo + hi)/2"""
+
 
 TDEC = SUPPLIES + f"""
-.option klu
+.option klu trtol=1
 .param {' '.join(f'in{slot}=0' for slot in range(len(RISES)))}
 VC CLKC 0 {pulses(RISES, HIGH, "{vddl}")}
 VS SAMPLE 0 {pulses(SAMPLES, SAMPLE_HIGH, "{vddl}")}
@@ -161,87 +316,24 @@ VP INP 0 {input_pwl("+")}
 VM INN 0 {input_pwl("-")}
 .control
 set num_threads=1
-
-* Bisect the trip point after a high and after a low decision
-* Steps 0 and 1 try the bracket ends
-let below_h = -{BRACKET_MV}
-let above_h = {BRACKET_MV}
-let below_l = -{BRACKET_MV}
-let above_l = {BRACKET_MV}
-let decided = vector({SEARCH_SLOTS})
-let outp_read = vector({SEARCH_SLOTS})
-let outn_read = vector({SEARCH_SLOTS})
-compose reads values {READS}
-{alterparams([(slot, value) for slot, value in enumerate(plan_inputs()[:SEARCH_FIRST + 3]) if value in ("1", "-1")])}
-let step = 0
-repeat {SEARCH_STEPS}
-  let test_h = (below_h + above_h)/2
-  let test_l = (below_l + above_l)/2
-  if step lt 2
-    let test_h = {2 * BRACKET_MV}*step - {BRACKET_MV}
-    let test_l = test_h
-  end
-  let volts_h = test_h/1000
-  let volts_l = test_l/1000
-  alterparam in{SEARCH_FIRST + 1}=$&volts_h
-  alterparam in{SEARCH_FIRST + 3}=$&volts_l
-  reset
-  tran 0.1n {SEARCH_RISES[-1] + HIGH:g}n
-
-* Read OUTP and OUTN just before CLKC falls
-  let half = v(vddl)[0]/2
-  foreach slot {' '.join(str(slot) for slot in range(SEARCH_SLOTS))}
-    let tread = reads[$slot]
-    let i1 = floor(length(time)*mean(time lt tread) + 0.5)
-    let i0 = i1 - 1
-    let weight = (tread - time[i0])/(time[i1] - time[i0])
-    let outp_read[$slot] = v(outp)[i0] + weight*(v(outp)[i1] - v(outp)[i0])
-    let outn_read[$slot] = v(outn)[i0] + weight*(v(outn)[i1] - v(outn)[i0])
-    let decided[$slot] = outp_read[$slot] gt half
-  end
-  let decision_h = decided[1]
-  let decision_l = decided[3]
-  let outp_h = outp_read[1]
-  let outn_h = outn_read[1]
-  let outp_l = outp_read[3]
-  let outn_l = outn_read[3]
-  echo tdec_search high $&step $&test_h $&decision_h $&outp_h $&outn_h
-  echo tdec_search low $&step $&test_l $&decision_l $&outp_l $&outn_l
-
-* Check the saturating decisions and the bracket ends, then move one bound of each search
-  if decided[0] eq 0 or decided[2] eq 1
-    echo Error: tdec search step $&step gave a wrong saturating decision
-    break
-  end
-  if step eq 0 and (decision_h eq 1 or decision_l eq 1)
-    echo Error: tdec search: the lower bracket end of -{BRACKET_MV} mV decides high
-    break
-  end
-  if step eq 1 and (decision_h eq 0 or decision_l eq 0)
-    echo Error: tdec search: the upper bracket end of +{BRACKET_MV} mV decides low
-    break
-  end
-  if step ge 2
-    if decision_h eq 1
-      let above_h = test_h
-    else
-      let below_h = test_h
-    end
-    if decision_l eq 1
-      let above_l = test_l
-    else
-      let below_l = test_l
-    end
-  end
-  let step = step + 1
+let ramp = vector({TEST_READ - TEST_FIRST + 1})
+let linear = {LATCH_LINEAR_V}
+let gap_least = {0.45 * SEARCH_WIDTH_MV:g}
+let half = 0
+let failed = 0
+let trip_h = 0
+let trip_l = 0
+{search("h", "high", "+", 0, BRACKET_MV, 2)}
+if failed eq 0
+{search("l", "low", "-", "trip_h", f"{0.45 * SEARCH_WIDTH_MV:g}", 0)}
 end
 
 * Print the trip points once both searches closed
-if step eq {SEARCH_STEPS}
-  let trip_high_mv = (below_h + above_h)/2
-  let trip_low_mv = (below_l + above_l)/2
+if failed eq 0
+  let trip_high_mv = trip_h
+  let trip_low_mv = trip_l
   let trip_mv = (trip_high_mv + trip_low_mv)/2
-  let memory_mv = trip_high_mv - trip_low_mv
+  let memory_mv = floor(1e6*(trip_high_mv - trip_low_mv) + 0.5)/1e6
   print trip_high_mv trip_low_mv trip_mv memory_mv
 
 * Run the timed decisions 1 mV past the trip point of their history
@@ -254,7 +346,9 @@ if step eq {SEARCH_STEPS}
   echo tdec_plan {' '.join(PLAN)}
 {alterparams(enumerate(plan_inputs()), "  ")}
   reset
-  tran 50p {END:g}n
+  option reltol={TIMING_RELTOL:g}
+  tran {TIMING_STEP_NS}n {END:g}n 0 {MAX_STEP_NS}n
+  rusage time traniter
   let vdda_level = v(vdda)[0]
   let vddl_level = v(vddl)[0]
   echo tdec_supplies $&vdda_level $&vddl_level

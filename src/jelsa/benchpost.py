@@ -114,6 +114,7 @@ def run_charge(arguments):
 WAVE_COLUMNS = ("time", "clkc", "outp", "outn", "lx", "ly", "vin", "ck_h", "smp_h", "sample")
 SEARCH_WIDTH_MV = 0.0100
 INPUT_TOLERANCE_MV = 1e-4
+INSIDE_TOLERANCE_MV = 1e-6
 OVERDRIVE_MV = 1.0
 OVERDRIVE_TOLERANCE_MV = 0.1
 SATURATING_V = 0.5
@@ -174,31 +175,51 @@ def search_steps(text):
 
 
 def check_search(history, steps, vddl):
-    """The trip point after one kind of decision, from its bisection steps, checked step by step."""
+    """The trip point after one kind of decision, from its search steps, checked step by step."""
     where = f"the search after {history}"
     if [step[0] for step in steps] != list(range(len(steps))):
         raise BenchError(f"{where} prints the steps {[step[0] for step in steps]}, not 0, 1, 2 and on")
     if len(steps) < 2:
-        raise BenchError(f"{where} did not try both bracket ends")
+        raise BenchError(f"{where} did not try both sides")
+    below, above = -math.inf, math.inf
     for step, input_mv, decided, outp, outn in steps:
         if decision(outp, outn, vddl, f"{where}, step {step}") != decided:
             raise BenchError(f"{where}, step {step}: the printed decision {decided:g} disagrees with OUTP and OUTN")
-    (_, below, low_end, _, _), (_, above, high_end, _, _) = steps[:2]
-    if below >= above or low_end != 0 or high_end != 1:
-        raise BenchError(f"{where}: the bracket ends {below:g} mV and {above:g} mV decide {low_end:g} and "
-                         f"{high_end:g}, not low and high")
-    for step, input_mv, decided, _, _ in steps[2:]:
-        middle = (below + above) / 2
-        if abs(input_mv - middle) > INPUT_TOLERANCE_MV:
-            raise BenchError(f"{where}, step {step}: the input {input_mv:g} mV is not the middle {middle:g} mV of the "
-                             "bounds, so an earlier step moved the wrong bound")
+
+        # Once both sides are known, every input must lie inside the bracket that the steps before it leave
+        if math.isfinite(below) and math.isfinite(above):
+            if not below + INSIDE_TOLERANCE_MV < input_mv < above - INSIDE_TOLERANCE_MV:
+                raise BenchError(f"{where}, step {step}: the input {input_mv:g} mV lies outside the bracket from "
+                                 f"{below:g} mV to {above:g} mV that the steps before it leave, so an earlier step "
+                                 "moved the wrong bound")
+        if decided and input_mv <= below:
+            raise BenchError(f"{where}, step {step}: {input_mv:g} mV decides high, but {below:g} mV decided low")
+        if not decided and input_mv >= above:
+            raise BenchError(f"{where}, step {step}: {input_mv:g} mV decides low, but {above:g} mV decided high")
         if decided:
-            above = input_mv
+            above = min(above, input_mv)
         else:
-            below = input_mv
+            below = max(below, input_mv)
+    if not (math.isfinite(below) and math.isfinite(above)):
+        raise BenchError(f"{where} never decided both ways")
     if above - below > SEARCH_WIDTH_MV * 1.001:
         raise BenchError(f"{where} did not close: {1e3 * (above - below):.3g} uV wide after {len(steps)} steps")
     return (below + above) / 2
+
+
+def timing_cost(text, wave):
+    """CPU seconds and iterations of the timing run, from the one rusage report that follows it, and its span."""
+    found = {}
+    for label in ("Total analysis time (seconds)", "Transient iterations"):
+        values = re.findall(rf"(?m)^{re.escape(label)} = (\S+)\s*$", text)
+        if len(values) != 1:
+            raise BenchError(f"run.log prints {len(values)} lines '{label} = number' after the timing run, not one")
+        found[label] = number(values[0], label)
+    seconds, iterations = found.values()
+    span_us = wave["time"][-1] * 1e6
+    if seconds <= 0 or iterations <= 0 or span_us <= 0:
+        raise BenchError(f"the timing run reports {seconds:g} s and {iterations:g} iterations over {span_us:g} us")
+    return seconds, iterations, span_us
 
 
 def read_wave(path):
@@ -390,7 +411,7 @@ def run_tdec(arguments):
         printed = figure_from_log(text, f"trip_{history}_mv")
         if abs(printed - trips[history]) > INPUT_TOLERANCE_MV:
             raise BenchError(f"run.log prints trip_{history}_mv = {printed:g}, its steps give {trips[history]:g}")
-        print(f"search after {history}: {len(steps)} steps, trip point {trips[history]:.4f} mV")
+        print(f"search after {history}: {len(steps)} steps, trip point {trips[history]:.5f} mV")
     trips["sampling"] = (trips["high"] + trips["low"]) / 2
     for name, value in (("trip_mv", trips["sampling"]), ("memory_mv", trips["high"] - trips["low"])):
         if abs(figure_from_log(text, name) - value) > INPUT_TOLERANCE_MV:
@@ -406,6 +427,12 @@ def run_tdec(arguments):
     print(f"tdec_ns = {tdec_ns:.6g}")
     print(f"shifter_clkc_ns = {shifter_delay(wave, 'clkc', 'ck_h', vddl / 2, vdda / 2) * 1e9:.6g}")
     print(f"shifter_sample_ns = {shifter_delay(wave, 'sample', 'smp_h', vddl / 2, vdda / 2) * 1e9:.6g}")
+
+    # Report what the timing run cost
+    seconds, iterations, span_us = timing_cost(text, wave)
+    print(f"timing_cpu_s = {seconds:.6g}")
+    print(f"timing_iterations = {iterations:.6g}")
+    print(f"cpu_s_per_us = {seconds / span_us:.6g}")
 
     # Compare with the sizing's prediction
     predicted = prediction(json.loads(Path(arguments.sizing).read_text()), corner, float(vdd), "tdec_ns")

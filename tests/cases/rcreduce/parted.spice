@@ -1,0 +1,7 @@
+* A net whose resistors leave it in two parts
+.subckt cell IN OUT
+X0 OUT IN__t0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+X1 OUT IN__t1 0 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15
+R0 IN IN__t0 12
+C0 IN OUT 1e-15
+.ends cell

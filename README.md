@@ -4,26 +4,26 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (noise_static) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its reduced netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (noise_static) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
-These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` on the rc netlist (see Comparator extraction), run in the working tree of the comparator-repair issue. The two prediction errors set the predictions that `python3 -m jelsa.firstcut` wrote after that run against the run's own figures at tt, ss_hot and ff_cold.
+These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` on the reduced rc netlist (see Comparator extraction), run in the working tree of the comparator-cost issue. Its verdicts are those of the comparator-repair issue: every comparator row is met but noise_static, which stays on the pending list, and the four faults are caught. The two prediction errors compare the run with the predictions that `python3 -m jelsa.firstcut` wrote in the comparator-repair issue.
 
 | row | worst | limit | where |
 | --- | --- | --- | --- |
 | noise (.noise, latch held in reset) | 164.6 uV (0.16 LSB) | 350 uV | ff_hot, 3.0 V |
-| decision_time, 1 mV past the trip point of each history | 11.95 ns | 15 ns | ss_hot, 3.0 V |
-| decision_memory (own row), trip after high minus trip after low | 0.029 mV | within 0.1 mV | tt, 3.6 V |
+| decision_time, 1 mV past the trip point of each history | 11.94 ns | 15 ns | ss_hot, 3.0 V |
+| decision_memory (own row), trip after high minus trip after low | 0 mV, resolved to 0.01 mV | within 0.1 mV | every point |
 | latch_start (own row), latch delay over the preamplifier time constant | 3.19 | at least 2.5 | sf_hot, 3.0 V |
 | reset_gain (own row), gain while the output short is on | 0.130 | 0.2 | fs_hot, 3.0 V |
 | noise_prediction, against the first cut with its wire-load estimate | 3.1 % | 25 % | ss_hot |
-| decision_time_prediction, against the same | 13.4 % | 25 % | ff_cold |
+| decision_time_prediction, against the same | 13.3 % | 25 % | ff_cold |
 | sampling_charge (own row) | 0.38 fC | 0.5 fC | fs_hot |
 | pair_input_cap (own row) | 26.1 fF | 34 fF | ff_cold |
 | area of the cell (lvs) | 3,858 um2 | | |
 
-The trip point (stretch row trip_point) lies between -1.32 mV and -0.33 mV. The CLKC and SAMPLE level shifters are slowest at sf_cold 3.6 V (1.08 ns and 2.18 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.81 ns and 1.67 ns (fs_hot). The static noise case has not been run on the repaired cell. Its last run by hand, on the landed cell at tt, gave a ratio of 1.71 against the noise_static limit of 1.25.
+The trip point (stretch row trip_point) lies between -1.32 mV and -0.32 mV. The CLKC and SAMPLE level shifters are slowest at sf_cold 3.6 V (1.08 ns and 2.17 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.81 ns and 1.67 ns (fs_hot). The static noise case has not been run on the repaired cell. Its last run by hand, on the landed cell at tt, gave a ratio of 1.71 against the noise_static limit of 1.25.
 
 ## Setting up
 
@@ -34,27 +34,52 @@ make
 make test
 ```
 
-`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem, draws the Magic layout into build/gds and extracts the comparator with wire resistance (see Comparator extraction). `make test` builds the same targets first, then runs pytest, the Icarus testbench of the control (`make test-rtl`), the project's guard-ring check on the comparator GDS, the shaping check of the model on fixture weights (`make check-shaping`) and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
+`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem, draws the Magic layout into build/gds and extracts and reduces the comparator with wire resistance (see Comparator extraction). `make test` builds the same targets first, then runs pytest, the Icarus testbench of the control (`make test-rtl`), the project's guard-ring check on the comparator GDS, the shaping check of the model on fixture weights (`make check-shaping`) and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
 
 ## Comparator extraction
 
-signoff simulates the comparator on build/extracted/comparator_rc.spice, which `make` builds from build/gds/comparator.gds in three steps:
+signoff simulates the comparator on build/extracted/comparator_rc.spice, a reduced netlist with wire resistance, which `make` builds from build/gds/comparator.gds in four steps:
 
 1. `signoff extract` writes Magic's netlist with capacitance only into build/extracted/comparator.spice.
 2. layout/extract_rc.tcl extracts the GDS again with the same settings and with wire resistance on every net but VSSA, VDDA and VDDL, into build/extracted/comparator_rc/comparator.spice.
-3. `python -m jelsa.rcnetlist` keeps the devices and resistors of the second netlist, drops its capacitors and places each capacitor of the first between the main pieces of its two nets.
+3. `python -m jelsa.rcnetlist` keeps the devices and resistors of the second netlist, drops its capacitors and places each capacitor of the first between the main pieces of its two nets. This is the full rc netlist, build/extracted/comparator_rc_full.spice.
+4. `python -m jelsa.rcreduce` merges the fingers of each device and removes the resistor nodes that carry no device terminal, capacitor or port, into build/extracted/comparator_rc.spice.
 
 The capacitors come from the first netlist because Magic's resistance extraction counts coupling capacitance twice. A net keeps its schematic name on its main piece, which is Magic's labelled node or else the piece that holds most of Magic's own capacitance, and its other pieces are named NET__n3 or NET__t4 after Magic's node names. The nets are matched through the device terminals, because Magic writes the devices of both netlists in the same order. The merge stops with the file and line on a line that it can't read, on a net of the c netlist that the rc netlist lacks, on a port list or order that differs and on a device that differs in model or size.
 
-To run a bench on Magic's c netlist instead, add `-D comparator_rc=` to `signoff sim`.
+### Reduction
 
-The table compares the two netlists at tt and the two extreme corners. The rc figures come from the `signoff run` of the comparator-repair issue, and the c figures from `signoff sim signoff/adc_core.toml comparator_noise comparator_tdec --corner CORNER -D comparator_rc=` on the same layout. Wire resistance adds about 0.1 ns to the decision time and 3 % to the noise, whose resistors add their own thermal noise.
+Devices with the same model, W and L, the same gate and bulk nets and the same pair of channel nets are the fingers of one device. The reduction joins the pieces that carry their terminals into one node and writes the fingers as one instance with `m` and `mult` set to their count, so that the kit's mismatch model sees the whole area, and with the drain and source areas and perimeters averaged (a finger drawn the other way round enters with its drain and source swapped). Pieces that lie more than 2 kOhm apart are never joined (`--max-ohms`), and the limit holds for the whole group of pieces that a merge joins, since one piece can carry the terminals of two devices. A device with drain and source on one net is never merged. Then every node that carries no device terminal, capacitor or port is removed exactly, the one with fewest resistors first: a dangling end drops, a chain becomes one resistor and a star becomes the mesh between its neighbours. The capacitors are kept as they are.
 
-| corner | noise_uv, c / rc | tdec_ns, c / rc | trip_mv, c / rc | memory_mv, c / rc | latch_start_tau, c / rc |
-| --- | --- | --- | --- | --- | --- |
-| tt, 3.3 V | 138.9 / 143.4 | 9.91 / 10.01 | -0.718 / -0.708 | 0 / 0 | 4.14 / 4.12 |
-| ss_hot, 3.0 V | 153.5 / 157.9 | 11.85 / 11.95 | -0.542 / -0.532 | 0 / 0 | 3.37 / 3.35 |
-| ff_cold, 3.6 V | 127.6 / 132.2 | 8.89 / 8.98 | -1.025 / -1.021 | -0.010 / 0 | 5.17 / 5.13 |
+| netlist | devices | resistors | nodes | capacitance |
+| --- | --- | --- | --- | --- |
+| full rc (build/extracted/comparator_rc_full.spice) | 122 | 1,082 | 883 | 562.3 fF |
+| reduced (build/extracted/comparator_rc.spice) | 69 | 399 | 191 | 562.3 fF |
+
+The joins are the only step that is not exact. The largest resistance that they remove lies between the gate pieces of the nfet_01v8 pull-downs of the two level shifters (1.09 kOhm). Across the input pair it is 868 Ohm on the gates, 409 Ohm on the drains and 129 Ohm on the common source. `python -m jelsa.rcreduce` prints each merge with the largest resistance that it removes at each terminal. signoff's LVS matches the reduced netlist to the schematic (69 devices), and its pex check reads the same 562.3 fF and 399 resistors. The reduction also removes the milliohm resistors of Magic's netlist, its smallest resistor being 14.9 Ohm, and with them the stiffness that stops the decision-time bench's transients on the full netlist (see below).
+
+To run a bench on the full rc netlist, add `-D comparator_rc=build/extracted/comparator_rc_full.spice` to `signoff sim`, and to run it on Magic's c netlist, add `-D comparator_rc=`.
+
+The table compares the full and reduced netlists at tt and the two extreme corners, each at its own supply. The noise, latch start and time constant come from `signoff sim signoff/adc_core.toml comparator_noise --corner tt,ss_hot,ff_cold` on each netlist. The decision-time bench of CI stops on the full netlist with "timestep too small", so the decision-time figures come from a copy of its deck with a fixed 50 ps step and ngspice's default tolerances, run on both netlists, and the memory from a second copy that closes each search at 2 uV instead of 10 uV. The cost is that of the timing run of the 50 ps copy, CPU seconds of ngspice's analysis per simulated microsecond (figure cpu_s_per_us), with six runs sharing the 8-core machine.
+
+| corner | noise_uv, full / reduced | tdec_ns, full / reduced | trip after high, mV, full / reduced | memory_mv at 2 uV, full / reduced | latch_start_tau, full / reduced | cpu_s_per_us, full / reduced |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt, 3.3 V | 143.39 / 143.34 | 10.0042 / 10.0043 | -0.71539 / -0.71385 | 0 / -0.0017 | 4.1150 / 4.1153 | 49.4 / 22.2 |
+| ss_hot, 3.0 V | 157.87 / 157.82 | 11.9522 / 11.9522 | -0.52661 / -0.52559 | 0 / 0 | 3.3475 / 3.3476 | 50.6 / 25.0 |
+| ff_cold, 3.6 V | 132.23 / 132.20 | 8.9854 / 8.9846 | -1.01344 / -1.01652 | 0.0031 / 0.0043 | 5.1275 / 5.1402 | 48.3 / 18.9 |
+
+Against the tolerances of the comparison the reduction moves the decision time by at most 0.8 ps (0.05 ns allowed), the noise by 0.03 % (1 %), the memory by 1.7 uV (0.005 mV) and the latch start by 0.25 % (1 %). The trip points differ by 1.0 to 3.1 uV, about the resolution of the 2 uV search. The reduced netlist costs 2.0 to 2.6 times less per simulated microsecond at the same step. On the bench that CI runs, with its steps taken from the truncation error, the reduced netlist cost 12.6 to 17.2 CPU-s per simulated microsecond over the 21 decision-time runs of the `signoff run` that the Comparator figures come from, with eight runs sharing the cores.
+
+In the comparator-repair issue, wire resistance added about 0.1 ns to the decision time and 3 % to the noise against Magic's c netlist at these three corners.
+
+### Trip-point search
+
+The decision-time bench finds the trip point after a high and after a low decision before it times the decisions 1 mV past them. Each search input is a transient of two slots at the control's timing, a saturating decision (1 V) of the history's sign and then the test, read at the end of its evaluate window. The search after high starts from the bracket ends at +-5 mV. Each further input lies a small gap beyond the zero of the latch difference LY - LX, which is interpolated between the two bracket ends at the latest instant at which both differences are still under 0.3 V. It is placed on the far side from the bound that moved last, so that the next decision tends to close the bracket. The search after low starts 4.5 uV either side of the trip point after high, and a side that does not decide as expected is widened tenfold. Each search closes when its bracket is 10 uV wide, which is the resolution that the decision_memory row needs, and the trip point is the bracket's middle. In the `signoff run` below, every search after high closed after 6 inputs and every search after low after 2, where the bisection that this search replaces took 12 transients of both histories.
+
+`jelsa.benchpost tdec` re-checks every input: each decision must agree with OUTP and OUTN, no input may decide high below one that decided low (or the other way round), once both kinds of decision have been seen, each input must lie inside the bracket that the earlier ones leave, and the last bracket must be at most 10 uV wide. The printed trip points must equal the middles of the brackets that it finds.
+
+The search and the timing run take their steps from the local truncation error (trtol 1) under a 0.5 ns limit, at reltol 1e-4 for the search and 3e-4 for the timing run. On the reduced netlist at ff_cold 3.6 V, a search input decided every point of a 2 uV grid about the trip point as a run at a fixed 25 ps step did, where a fixed 0.1 ns step, which the bisection used, moved the trip point by 7 uV. At the fixed 0.1 ns step two searches at ff_cold 3.6 V that reached the trip point by different inputs also ended 22 uV apart, which is the size of the memory of 0.029 mV that the bisection reported at tt 3.6 V. The 2 uV search of the comparison above reads -1.7 to 4.3 uV at its three corners. At tt every edge of the timing run lay within 11 ps of a run at a fixed 10 ps step. The bench also prints the CPU time and the iterations of its timing run and their cost per simulated microsecond (timing_cpu_s, timing_iterations and cpu_s_per_us), from ngspice's own report.
+
 
 ## First-cut predictions
 
@@ -269,7 +294,7 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 
 | folder | contents |
 | --- | --- |
-| src/jelsa | the Python package, with the gm/ID tables, the behavioural model, the bench post-processing and the guard-ring check |
+| src/jelsa | the Python package, with the gm/ID tables, the behavioural model, the bench post-processing, the rc netlist merge and reduction and the guard-ring check |
 | rtl | the SAR and EF control and its Icarus testbench |
 | sizing | the committed sizing JSON, read by the schematics and the layout generators |
 | xschem | schematics, symbol, testbenches, their generator scripts and xschemrc |
