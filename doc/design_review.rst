@@ -108,7 +108,7 @@ A review of the extracted comparator found the cases below. Each is repaired at 
    * - CR13
      - The 21 decision-time runs cost about 30 of CI's 47 CPU-minutes. The rc netlist costs 112 CPU-s per simulated microsecond against about 40 for the c netlist, and it holds 122 transistors where the schematic has 69.
      - ``python -m jelsa.rcreduce`` merges the fingers of each device into one instance and removes every resistor node that carries no device terminal, capacitor or port, which leaves 69 devices, 399 resistors and 191 nodes of 122, 1,082 and 883. The decision-time search runs one history at a time and takes each input from the zero of the latch outputs' difference, so it closes after 6 tests after high and 2 after low, where the bisection ran 12 transients of both. Both comparator benches take their steps from the truncation error under a step limit.
-     - Against the full rc netlist at tt, ss_hot 3.0 V and ff_cold 3.6 V the reduced one moves the decision time by at most 0.8 ps, the noise by 0.03 %, the memory by 1.7 uV and the latch start by 0.25 %, and costs 2.0 to 2.6 times less per simulated microsecond at the same step (README, Comparator extraction). ``signoff run`` gives every comparator row the verdict that it had before on the reduced netlist. tests/test_rcreduce.py holds the reduction to hand cases (a chain, a star, nodes that must stay, fingers that must stay apart, a limit just inside and just past 2 kOhm, bad inputs), and tests/test_benchpost.py holds the search's re-check to cases just inside and outside its bracket and its closing width.
+     - Against the full rc netlist at tt, ss_hot 3.0 V and ff_cold 3.6 V the reduced one moves the decision time by at most 0.8 ps, the noise by 0.03 %, the memory by 1.7 uV and the latch start by 0.25 %, and costs 2.0 to 2.6 times less per simulated microsecond at the same step (README, Comparator extraction). On a clean clone the three comparator benches cost 8.9 CPU-minutes against their allocation of 10, and the whole .ci/run 22.3 CPU-minutes where it took 59.3 before (README, CI budget). ``signoff run`` gives every comparator row the verdict that it had before on the reduced netlist. tests/test_rcreduce.py holds the reduction to hand cases (a chain, a star, nodes that must stay, fingers that must stay apart, a limit just inside and just past 2 kOhm, bad inputs), and tests/test_benchpost.py holds the search's re-check to cases just inside and outside its bracket and its closing width.
    * - PR7
      - At full coverage the plan's budget read 83 to 150 CPU-minutes, over the 45-minute target on 2 cores.
      - An allocation per bench, and each issue records its measured figure.

@@ -198,7 +198,7 @@ def test_tdec_reports_the_cost_of_its_timing_run(tmp_path, monkeypatch, capsys):
     values = figures(capsys.readouterr().out)
     span_us = float((TDEC_CASES / "good" / "tdec_wave.txt").read_text().split()[-10]) * 1e6
     assert values["timing_cpu_s"] == 4.2 and values["timing_iterations"] == 18000
-    assert values["cpu_s_per_us"] == pytest.approx(4.2 / span_us, rel=1e-5)
+    assert values["cpu_s_per_us"] == pytest.approx(4.2 / span_us, rel=1e-5, abs=0)
 
 
 def test_tdec_takes_the_later_output_edge(tmp_path, monkeypatch, capsys):

@@ -305,20 +305,26 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes. The figures below were measured on an 8-core machine in a clean clone of the comparator-repair issue with an empty HOME: the whole-run row from its .ci/run under `/usr/bin/time`, and the other rows from each stage run alone with `/usr/bin/time` in the same clone afterwards. The table row is the tables issue's, because the sweep has not changed since.
+CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes, beside the allocation of each bench in the plan (its section Budgets). The figures below were measured on an 8-core machine in a clean clone of the comparator-cost issue at commit e100534 with an empty HOME. The whole-run row comes from its .ci/run under `/usr/bin/time`. The other rows come from each stage run alone under `/usr/bin/time` in the same clone afterwards, the comparator benches with `signoff sim signoff/adc_core.toml BENCH -j 1`, one run at a time. Their CPU-s per run is that total over the runs.
 
-| stage | CPU-minutes | wall time on 8 cores |
-| --- | --- | --- |
-| gm/ID tables, both families, empty cache (make tables) | 5.0 | 63 s |
-| netlists, layout and rc extraction (make netlists layout extracted) | 0.6 | 37 s |
-| pytest | 1.6 | 72 s |
-| Icarus testbench of the control, two runs (make test-rtl) | 0.2 | 12 s |
-| shaping check of the model (make check-shaping) | 0.1 | 5 s |
-| guard-ring check (make check-guard-ring) | under 0.1 | 0.4 s |
-| signoff adc_core: drc, lvs and pex, the spec benches (27 noise, 21 decision-time and 9 sampling runs on the rc netlist, 473 s) and the faults (178 s) | 55.9 | 10.9 min |
-| signoff csa | under 0.1 | 1.5 s |
-| whole .ci/run | 59.3 | 12.5 min |
+| stage | runs | CPU-s per run | CPU-minutes | allocation, CPU-minutes |
+| --- | --- | --- | --- | --- |
+| gm/ID tables, both families, empty cache (make tables) | 10 | 31 | 5.2 | 4 |
+| pytest (make pytest) | 1 | 95 | 1.6 | 3, with the Icarus testbench |
+| Icarus testbench of the control (make test-rtl) | 2 | 7.3 | 0.2 | |
+| shaping check of the model (make check-shaping) | 1 | 5.9 | 0.1 | |
+| guard-ring check (make check-guard-ring) | 1 | 0.4 | under 0.1 | |
+| netlists, layout, rc extraction and reduction of the comparator (make netlists layout extracted) | 1 | 42 | 0.7 | 10 for three cells |
+| signoff lock, drc, lvs and pex of the comparator | 1 | 18 | 0.3 | |
+| comparator_noise | 27 | 3.7 | 1.7 | 10 for the three |
+| comparator_tdec | 21 | 18.9 | 6.6 | |
+| comparator_sampling | 9 | 3.9 | 0.6 | |
+| faults, with the cost of running the benches eight at a time (the rest of `signoff run signoff/adc_core.toml`, 705 CPU-s in all) | 4 | | 2.6 | 5 |
+| signoff csa | 1 | 2.1 | under 0.1 | 3 for the CSA benches, not built yet |
+| static noise case (comparator_static) | not in CI | | | 40 |
+| dac_settle, shaping and kickback, conversion, ef_carry | not built yet | | | 6, 3, 15 and 5 |
+| whole .ci/run | | | 22.3 | about 104 at full coverage |
 
-The decision-time runs take most of the sign-off's CPU time, each about 1.5 to 2.3 minutes on the rc netlist, because each holds 12 bisection transients and a timing run of 13 decisions. The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest decision-time run and the fault builds) is about 8 minutes, so the serial path plus half the CPU-minutes is about 38 minutes, within the 45-minute rule. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above, because it first repeats the clean runs that the faults are judged against.
+The comparator benches cost 8.9 CPU-minutes in all, against the 10 that they may take. A decision-time run holds 8 search transients of 75 ns and a timing run of 555 ns. The timing runs cost 9.5 to 16.8 CPU-s per simulated microsecond (figure cpu_s_per_us of the same runs), where the full rc netlist cost 48 to 51 at a fixed 50 ps step and the reduced one 19 to 25 (see Comparator extraction). The whole .ci/run took 6.7 minutes on 8 cores. The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest decision-time run and the fault builds) is about 6 minutes, so the serial path plus half the CPU-minutes is about 17 minutes, within the 45-minute rule. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above (802 CPU-s), because it first repeats the clean runs that the faults are judged against.
 
 The static noise case (bench comparator_static) is not run in CI. It cost about 13 CPU-minutes for one corner on the landed comparator, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
