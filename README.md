@@ -60,7 +60,7 @@ The joins are the only step that is not exact. The largest resistance that they 
 
 To run a bench on the full rc netlist, add `-D comparator_rc=build/extracted/comparator_rc_full.spice` to `signoff sim`, and to run it on Magic's c netlist, add `-D comparator_rc=`.
 
-The table compares the full and reduced netlists at tt and the two extreme corners, each at its own supply. The noise, latch start and time constant come from `signoff sim signoff/adc_core.toml comparator_noise --corner tt,ss_hot,ff_cold` on each netlist. The decision-time bench of CI stops on the full netlist with "timestep too small", so the decision-time figures come from a copy of its deck with a fixed 50 ps step and ngspice's default tolerances, run on both netlists, and the memory from a second copy that closes each search at 2 uV instead of 10 uV. The cost is that of the timing run of the 50 ps copy, CPU seconds of ngspice's analysis per simulated microsecond (figure cpu_s_per_us), with six runs sharing the 8-core machine.
+The table compares the full and reduced netlists at tt and the two extreme corners, each at its own supply. The noise, latch start and time constant come from `signoff sim signoff/adc_core.toml comparator_noise --corner tt,ss_hot,ff_cold` on each netlist. The decision-time bench of CI stops on the full netlist with "timestep too small", so the decision-time figures come from a copy of its deck with a fixed 50 ps step and ngspice's default tolerances, run on both netlists, and the trip point and the memory from a second copy that closes each search at 2 uV instead of 10 uV. The cost is that of the timing run of the 50 ps copy, CPU seconds of ngspice's analysis per simulated microsecond (figure cpu_s_per_us), with four runs sharing the 8-core machine.
 
 | corner | noise_uv, full / reduced | tdec_ns, full / reduced | trip after high, mV, full / reduced | memory_mv at 2 uV, full / reduced | latch_start_tau, full / reduced | cpu_s_per_us, full / reduced |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -74,12 +74,11 @@ In the comparator-repair issue, wire resistance added about 0.1 ns to the decisi
 
 ### Trip-point search
 
-The decision-time bench finds the trip point after a high and after a low decision before it times the decisions 1 mV past them. Each search input is a transient of two slots at the control's timing, a saturating decision (1 V) of the history's sign and then the test, read at the end of its evaluate window. The search after high starts from the bracket ends at +-5 mV. Each further input lies a small gap beyond the zero of the latch difference LY - LX, which is interpolated between the two bracket ends at the latest instant at which both differences are still under 0.3 V. It is placed on the far side from the bound that moved last, so that the next decision tends to close the bracket. The search after low starts 4.5 uV either side of the trip point after high, and a side that does not decide as expected is widened tenfold. Each search closes when its bracket is 10 uV wide, which is the resolution that the decision_memory row needs, and the trip point is the bracket's middle. In the `signoff run` below, every search after high closed after 6 inputs and every search after low after 2, where the bisection that this search replaces took 12 transients of both histories.
+The decision-time bench finds the trip point after a high and after a low decision before it times the decisions 1 mV past them. Each search input is a transient of two slots at the control's timing, a saturating decision (1 V) of the history's sign and then the test, read at the end of its evaluate window. The search after high starts from the bracket ends at +-5 mV. Each further input lies a small gap beyond the zero of the latch difference LY - LX, which is interpolated between the two bracket ends at the latest instant at which both differences are still under 0.3 V. It is placed on the far side from the bound that moved last, so that the next decision tends to close the bracket. The search after low starts 4.5 uV either side of the trip point after high, and a side that does not decide as expected is widened tenfold. Each search closes when its bracket is 10 uV wide, which is the resolution that the decision_memory row needs, and the trip point is the bracket's middle. In the `signoff run` of the Comparator figures, every search after high closed after 6 inputs and every search after low after 2, where the bisection that this search replaces took 12 transients of both histories.
 
 `jelsa.benchpost tdec` re-checks every input: each decision must agree with OUTP and OUTN, no input may decide high below one that decided low (or the other way round), once both kinds of decision have been seen, each input must lie inside the bracket that the earlier ones leave, and the last bracket must be at most 10 uV wide. The printed trip points must equal the middles of the brackets that it finds.
 
-The search and the timing run take their steps from the local truncation error (trtol 1) under a 0.5 ns limit, at reltol 1e-4 for the search and 3e-4 for the timing run. On the reduced netlist at ff_cold 3.6 V, a search input decided every point of a 2 uV grid about the trip point as a run at a fixed 25 ps step did, where a fixed 0.1 ns step, which the bisection used, moved the trip point by 7 uV. At the fixed 0.1 ns step two searches at ff_cold 3.6 V that reached the trip point by different inputs also ended 22 uV apart, which is the size of the memory of 0.029 mV that the bisection reported at tt 3.6 V. The 2 uV search of the comparison above reads -1.7 to 4.3 uV at its three corners. At tt every edge of the timing run lay within 11 ps of a run at a fixed 10 ps step. The bench also prints the CPU time and the iterations of its timing run and their cost per simulated microsecond (timing_cpu_s, timing_iterations and cpu_s_per_us), from ngspice's own report.
-
+The search and the timing run take their steps from the local truncation error (trtol 1) under a 0.5 ns limit, at reltol 1e-4 for the search (1e-3 for its two ends at +-5 mV, which only check the bracket) and 3e-4 for the timing run. On the reduced netlist at ff_cold 3.6 V, a search input decided every point of a 2 uV grid about the trip point as a run at a fixed 25 ps step did, where a fixed 0.1 ns step, which the bisection used, moved the trip point by 7 uV. At the fixed 0.1 ns step two searches at ff_cold 3.6 V that reached the trip point by different inputs also ended 22 uV apart, which is the size of the memory of 0.029 mV that the bisection reported at tt 3.6 V. The 2 uV search of the comparison above reads -1.7 to 4.3 uV at its three corners. At tt every edge of the timing run lay within 11 ps of a run at a fixed 10 ps step. The bench also prints the CPU time and the iterations of its timing run and their cost per simulated microsecond (timing_cpu_s, timing_iterations and cpu_s_per_us), from ngspice's own report.
 
 ## First-cut predictions
 
