@@ -4,7 +4,7 @@ PYTHON ?= python3
 ROOT := $(CURDIR)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
-BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static
+BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static tb_comparator_source
 
 .PHONY: all tables netlists layout test pytest check-guard-ring check-shaping signoff clean
 

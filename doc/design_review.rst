@@ -152,6 +152,88 @@ The "after" figures are the worst over the nine corners and both supply ends, fr
      - 1.79 ns and 1.88 ns
      - ss_hot, 3.0 V
 
+Noise proof at every corner
+---------------------------
+
+A review after the comparator's repairs found the noise proof unsound in the cases below. Each is fixed at its cause, and the static case now runs in CI at all nine corners, in the run of comparator_noise at each corner's own supply.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - CR8
+     - The static bench clocked at 12 ns and read OUTP 7.7 ns after the edge, before the repaired latch crosses, so it counted stale decisions.
+     - The static case runs at the control's timing from sizing/dac.json and reads each decision where CLKC falls.
+     - ``jelsa.noisefit`` fails a window without an LX or LY crossing of VDDA/2 (tests/test_noisefit.py). Every corner below reads 150 decisions a level.
+   * - CR9
+     - The trnoise amplitude was sized on a noise bandwidth that its 0.30 ns steps do not fill, and delivered 0.876 of the .noise figure at tt.
+     - The input source's own density, weighted by the .noise gain shape, sets its amplitude.
+     - comparator_source at tt delivers 1.005 of the .noise figure (table below). tests/test_trrandom.py holds the source through an RC to its closed form within 5 %.
+   * - CR4
+     - The source did not repeat under a fixed seed, the latch had no noise source, and the case was not in CI.
+     - Every source is trrandom. Each latch device gets a G source sized from a replica's noise at the latch bias.
+     - Two runs at tt printed the same figures. The rows noise_static and decision_sigma run at every corner (table below).
+   * - CR5
+     - The input capacitance per side was reported at half its value.
+     - ``jelsa.benchpost charge`` reports the capacitance that one input sees.
+     - A hand deck in tests/test_benchpost.py reads 30 fF for 30 fF to ground on each input and for 15 fF between them. The row reads 52.2 fF and stays pending.
+   * - PR2
+     - A .noise figure of 0.32 mV can pass while the decision noise is 0.36 mV, and 200 decisions a level leave a 6.6 % error.
+     - Levels at 1.57 .noise sigmas about the trip point found with the sources off, 150 decisions each, and the own row decision_sigma.
+     - decision_sigma is met at 163.0 uV at worst. noise_static_error prints 7.41 % to 7.55 %.
+   * - PR1
+     - The budget left no room for the static case and the conversion bench together.
+     - The static case runs only in the run at each corner's own supply, sized by the statistics that it needs.
+     - It costs 171 to 215 CPU-s a corner against 270 (README, CI budget). The conversion bench is not built yet.
+
+The figures at tt come from single runs of the bench and its variants.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run at tt
+     - Figure
+   * - .noise figure
+     - 143.3 uV
+   * - Delivered by the sized input source (comparator_source, 10 us)
+     - 144.1 uV (ratio 1.005)
+   * - Decision sigma with every source
+     - 132.8 uV, ratio 0.927
+   * - Decision sigma without the latch sources
+     - 132.8 uV (the same counts, with 8 of the 300 decisions changed)
+   * - Decision sigma of the latch sources alone
+     - 31.3 uV, standard error 7.9 %
+
+The worst figures over the nine corners come from ``signoff sim signoff/adc_core.toml comparator_noise`` in the working tree of the noise-proof issue.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst
+     - Limit
+     - Where
+   * - noise_static
+     - 0.894 and 1.028
+     - 0.8 to 1.25
+     - ss_cold and sf_cold
+   * - decision_sigma
+     - 163.0 uV
+     - 350 uV
+     - ff_hot
+   * - noise_static_error (stretch)
+     - 7.55 %
+     - 8 %
+     - tt
+   * - pair_input_cap
+     - 52.2 fF, unmet
+     - 34 fF
+     - ff_cold, SAMPLE high
+
 Review of the repairs
 ---------------------
 
@@ -172,7 +254,7 @@ One reviewer, given only the requirements, the plan and a list of the repairs (t
    * - DR2
      - No row holds the fitted decision sigma to 350 uV, which the plan's review (PR2) asked for.
      - medium
-     - Open. It belongs to the repair of the noise proof (static case in CI), which follows this one.
+     - The own row decision_sigma holds the fitted decision sigma to 350 uV at every corner (see Noise proof at every corner).
    * - DR3
      - The memory row must force each history with a decision of its own, and a saturating residue should be among the histories.
      - medium
@@ -222,7 +304,7 @@ A second review of the plan raised four cases by reading the plan and the specif
    * - 2
      - Neither noise row contains the noise of the latch. The .noise run holds the latch in reset, and the transient case takes its trnoise source from the same .noise result, so a noisy latch passes both rows.
      - still open
-     - The static transient case is built as the bench comparator_static (four copies of the comparator at DC levels of 0.5 and 1.5 times the .noise figure either side of the trip point, about 400 decisions each, the trnoise density sized from the .noise figure and its noise bandwidth). A run of it by hand at tt on the extracted cell (401 decisions at each of four levels, 13 CPU-minutes) gave a decision sigma of 203 uV against a .noise figure of 118.5 uV, a static ratio of 1.71, over the 1.25 limit (1.66 in an earlier run before the tail switch was widened). The case holds: the frozen .noise state understates the noise that the decisions see. The decision sigma itself is still under the 350 uV limit. No CI row runs the bench, because of its cost, and the noise_static row stays on signoff/pending as unmet. Trnoise sources for the latch devices are not added yet.
+     - The static case runs in CI at every corner at the control's timing, with trrandom sources at the input and at the latch devices (see Noise proof at every corner). The first bench's ratio of 1.71 came from stale decisions (CR8).
    * - 3
      - Cutting conversions per run cannot meet the CI time rule, and with one or two conversions per point the code row, which removes the mean difference, reads near zero. The carries and steps that need a previous conversion are lost as well.
      - not built yet
@@ -271,7 +353,7 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D5
      - .noise with the latch held in reset gives the settled preamplifier noise. At a latch delay of two to three preamplifier time constants the decision sees 2 % to 25 % more, depending on corner.
      - medium
-     - Confirmed at tt by the comparator_static bench run by hand: the decision sigma is 1.71 times the .noise figure (203 uV against 118.5 uV). Not measured in CI.
+     - The 1.71 of the first static bench came from stale decisions (CR8). At the control's timing the static case reads 0.894 to 1.028 times the .noise figure over the nine corners, in CI.
    * - D6
      - If the forced latch-enable node were misnamed in the extracted netlist, the source would land on a new floating node, and .noise would run with the latch enabled without an error.
      - low
@@ -283,4 +365,4 @@ Building the comparator changed the plan in six places. One reviewer, given only
    * - D8
      - C6 removes the only check on the noise figure. Two levels at 1.5 sigma about the trip point with 200 decisions each would give about 7 % sigma error, still over the CI budget at about 24 CPU-minutes.
      - medium
-     - The static case is built as comparator_static and was run by hand at tt (13 CPU-minutes, ratio 1.71). Cutting its cost per decision before it joins CI is open, and so is the ratio itself.
+     - The static case runs in CI at every corner with 150 decisions at each of two levels, at 171 to 215 CPU-s a corner (see Noise proof at every corner).

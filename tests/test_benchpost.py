@@ -4,6 +4,7 @@ import json
 import math
 import re
 import shutil
+import subprocess
 from pathlib import Path
 
 import pytest
@@ -104,15 +105,15 @@ def test_charge_error_of_a_straight_line_is_zero():
     print("a linear charge of 40 fF gives no departure and a slope of 40 fF")
     worst, slope = benchpost.charge_error([(v / 10, 40e-15 * v / 10) for v in range(-5, 6)])
     assert worst < 1e-24
-    assert slope == pytest.approx(40e-15)
+    assert slope * 1e15 == pytest.approx(40)
 
 
 def test_charge_error_of_a_cubic_matches_hand_calculation():
     print("q = k v^3 on -1..1: the best line is 0.6 k v, largest departure 0.4 k at the ends")
     points = [(v / 100, 1e-15 * (v / 100) ** 3) for v in range(-100, 101)]
     worst, slope = benchpost.charge_error(points)
-    assert slope == pytest.approx(0.6e-15, rel=0.02)
-    assert worst == pytest.approx(0.4e-15, rel=0.03)
+    assert slope * 1e15 == pytest.approx(0.6, rel=0.02)
+    assert worst * 1e15 == pytest.approx(0.4, rel=0.03)
 
 
 def test_charge_bench_prints_both_cases(tmp_path, monkeypatch, capsys):
@@ -124,7 +125,7 @@ def test_charge_bench_prints_both_cases(tmp_path, monkeypatch, capsys):
     values = dict(line.split(" = ") for line in out.strip().split("\n"))
     assert float(values["charge_error_held_fc"]) < 1e-6
     assert float(values["charge_error_on_fc"]) > 0.1
-    assert float(values["cin_held_ff"]) == pytest.approx(30, rel=1e-3)
+    assert float(values["cin_held_ff"]) == pytest.approx(60, rel=1e-3)
 
 
 @pytest.mark.parametrize("text", ["", "1 2 3\n" * 20, "1 2 3 x\n" * 20, "1 2 3 4\n" * 3])
@@ -145,15 +146,46 @@ def test_flat_voltage_fails():
         benchpost.charge_error([(0.1, 1e-15)] * 12)
 
 
-@pytest.mark.parametrize("held, on", [(30e-15, 20e-15), (20e-15, 30e-15)])
-def test_input_capacitance_is_the_larger_case(tmp_path, monkeypatch, capsys, held, on):
+@pytest.mark.parametrize("held_ff, on_ff", [(30, 20), (20, 30)])
+def test_input_capacitance_is_the_larger_case(tmp_path, monkeypatch, capsys, held_ff, on_ff):
     print("the input capacitance figure is the larger of the two cases, in either order")
-    write_ramp(tmp_path / "sampling_held.txt", lambda v: 2 * held * v)
-    write_ramp(tmp_path / "sampling_on.txt", lambda v: 2 * on * v)
+    write_ramp(tmp_path / "sampling_held.txt", lambda v: held_ff * 1e-15 * v)
+    write_ramp(tmp_path / "sampling_on.txt", lambda v: on_ff * 1e-15 * v)
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert benchpost.main(["charge"]) == 0
     values = dict(line.split(" = ") for line in capsys.readouterr().out.strip().split("\n") if " = " in line)
     assert float(values["cin_ff"]) == pytest.approx(30, rel=1e-3)
+
+
+SAMPLING_DECK = Path(__file__).parent / "cases" / "sampling_caps.sp"
+SAMPLING_CAPS = ".param cground=30f cdiff=0"
+
+
+@pytest.mark.parametrize("cground_ff, cdiff_ff, inside", [
+    (30, 0, True),
+    (0, 15, True),
+    (30.35, 0, False),
+    (0, 15.2, False),
+])
+def test_sampling_deck_reads_the_capacitance_of_one_plate(tmp_path, monkeypatch, capsys, cground_ff, cdiff_ff, inside):
+    print(f"{cground_ff} fF from each input to ground and {cdiff_ff} fF across must read "
+          f"{'within' if inside else 'outside'} 0.3 fF of 30 fF")
+
+    # Set the capacitors and run the deck on one thread
+    text = SAMPLING_DECK.read_text()
+    assert SAMPLING_CAPS in text
+    deck = tmp_path / SAMPLING_DECK.name
+    deck.write_text(text.replace(SAMPLING_CAPS, f".param cground={cground_ff}f cdiff={cdiff_ff}f"))
+    (tmp_path / ".spiceinit").write_text("set num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    assert done.returncode == 0, done.stdout[-2000:] + done.stderr[-2000:]
+
+    # Read the figure back
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    assert benchpost.main(["charge"]) == 0
+    cin_ff = figures(capsys.readouterr().out)["cin_ff"]
+    print(f"cin_ff = {cin_ff:.6g}")
+    assert (abs(cin_ff - 30) <= 0.3) == inside
 
 
 TDEC_CASES = Path(__file__).parent / "cases" / "tdec"

@@ -124,7 +124,7 @@ def project(tmp_path, monkeypatch, status, noise="150.0", verdict=None):
             noise_folder = firstcut.RUNS / "comparator_noise" / corner
             noise_folder.mkdir(parents=True)
             if value:
-                (noise_folder / "run.log").write_text(f"noise_uv = {value}\n")
+                (noise_folder / "noise.log").write_text(f"noise_uv = {value}\n")
             lines.append(f"comparator_noise {corner}: " + (verdict or f"latch_reset_v=1e-08, noise_uv={value}"))
             tdec_folder = firstcut.RUNS / "comparator_tdec" / f"{corner}_vdd_{vdd}"
             tdec_folder.mkdir(parents=True)

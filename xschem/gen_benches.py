@@ -1,10 +1,14 @@
 """Comparator testbench generator"""
 
+import json
 import sys
 from pathlib import Path
 
+ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).parent))
-from gen_comparator import symbol  # noqa: E402
+sys.path.insert(0, str(ROOT / "src"))
+from gen_comparator import DEVICES, symbol  # noqa: E402
+from jelsa.rtlparams import read_parameters  # noqa: E402
 
 MODELS = ".lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt"
 
@@ -18,6 +22,7 @@ CP OUTP 0 10f
 CN OUTN 0 10f"""
 
 NOISE = SUPPLIES + """
+{replicas}
 .option reltol=1e-4 trtol=1
 .param clk=1 rforce=1 step=0
 VC CLKC 0 dc {vddl*clk} pwl(0 0 20n 0 20.1n {vddl})
@@ -37,9 +42,15 @@ noise v(xdut.pop, xdut.pon) VD dec 20 1k 100G 1
 setplot noise1
 let preamp_gain = onoise_spectrum[0]/inoise_spectrum[0]
 print preamp_gain
+let angle = pi*frequency*{ts}
+let passed = integ((sin(angle)/angle)^2*onoise_spectrum^2/inoise_spectrum^2)
 setplot noise2
 let noise_uv = 1e6*onoise_total/noise1.preamp_gain
 print noise_uv
+
+* Size the static case's input source so that the preamplifier passes the .noise figure
+let static_source_uv = 1e6*onoise_total/sqrt(2*{ts}*noise1.passed[length(noise1.passed) - 1])
+print static_source_uv
 
 * Take the preamplifier time constant from the pole of its differential gain
 ac dec 50 1k 100G
@@ -83,10 +94,22 @@ meas tran start when v(xdut.leb)=$&enabled fall=1
 let latch_delay_ns = 1e9*(start - release)
 let latch_start_tau = latch_delay_ns/$tau_s
 print latch_delay_ns latch_start_tau
+{latch_noise}
 .endc"""
 
-# Operating timing of the SAR control at 200 MHz, in ns
-SAMPLE_HIGH, RESET, HIGH, LOW, OUTPUT, EDGE, INPUT_DELAY = 50, 20, 20, 15, 25, 0.1, 1
+
+
+def control_timing(path):
+    """Phase lengths of the SAR control in ns: sampling, LSB reset, evaluate, settle and output."""
+    parameters, clock = read_parameters(path)
+    return tuple(round(parameters[f"{name}_CYCLES"] * 1e3 / clock, 6)
+                 for name in ("SAMPLE", "RESET", "EVALUATE", "SETTLE", "OUTPUT"))
+
+
+# Operating timing of the SAR control, in ns
+SAMPLE_HIGH, RESET, HIGH, LOW, OUTPUT = (int(value) if value == int(value) else value
+                                         for value in control_timing(ROOT / "sizing" / "dac.json"))
+EDGE, INPUT_DELAY = 0.1, 1
 
 # The timing run. S is saturating, d lies 1 mV past the trip point of the decision before it, so that d+ and d- each
 # follow S+, S-, d+ and d-. The last d follows a sampling phase and lies 1 mV past the mean trip point. The run starts
@@ -307,16 +330,9 @@ end
 let trip_{key} = (lo + hi)/2"""
 
 
-TDEC = SUPPLIES + f"""
-.option klu trtol=1
-.param {' '.join(f'in{slot}=0' for slot in range(len(RISES)))}
-VC CLKC 0 {pulses(RISES, HIGH, "{vddl}")}
-VS SAMPLE 0 {pulses(SAMPLES, SAMPLE_HIGH, "{vddl}")}
-VP INP 0 {input_pwl("+")}
-VM INN 0 {input_pwl("-")}
-.control
-set num_threads=1
-let ramp = vector({TEST_READ - TEST_FIRST + 1})
+def both_searches():
+    """Control lines that search the trip point after high, then after low from it."""
+    return f"""let ramp = vector({TEST_READ - TEST_FIRST + 1})
 let linear = {LATCH_LINEAR_V}
 let gap_least = {0.45 * SEARCH_WIDTH_MV:g}
 let half = 0
@@ -326,7 +342,19 @@ let trip_l = 0
 {search("h", "high", "+", 0, BRACKET_MV, 2)}
 if failed eq 0
 {search("l", "low", "-", "trip_h", f"{0.45 * SEARCH_WIDTH_MV:g}", 0)}
-end
+end"""
+
+
+TDEC = SUPPLIES + f"""
+.option klu trtol=1
+.param {' '.join(f'in{slot}=0' for slot in range(len(RISES)))}
+VC CLKC 0 {pulses(RISES, HIGH, "{vddl}")}
+VS SAMPLE 0 {pulses(SAMPLES, SAMPLE_HIGH, "{vddl}")}
+VP INP 0 {input_pwl("+")}
+VM INN 0 {input_pwl("-")}
+.control
+set num_threads=1
+{both_searches()}
 
 * Print the trip points once both searches closed
 if failed eq 0
@@ -386,87 +414,200 @@ let qn = integ(i(vm))
 wrdata sampling_on.txt v(inp)-v(inn) qp-qn
 .endc"""
 
-# The static noise case: four copies of the comparator at DC levels a fraction of the .noise figure either side of the
-# trip point, each with its own trnoise source sized from that figure, and 400 decisions each at a 12 ns bit period.
-# That period holds only where a decision takes under 8 ns, as at tt; the ramp's trip point is wrong where it does not.
-# The trnoise step is kept off the clock grid, because coincident breakpoints stop the transient.
-STATIC = SUPPLIES + """
-.param rforce=1 na=0 nt=0.3013n period=12n thigh=8n trip=0 sigma=200u ramping=1 span=5m steps=64
-VC CLKC 0 dc {vddl} pulse(0 {vddl} {period-thigh} 0.1n 0.1n {thigh-0.1n} {period})
+# The static noise case runs at the operating timing: a noise-free input alternating between two DC levels a window
+# at a time, LEVEL_SIGMAS .noise sigmas either side of the trip point found with the sources off, and DECISIONS
+# decisions in all. Every noise source is a trrandom sequence held for NOISE_STEP_NS and offset from the clock grid by
+# NOISE_DELAY_NS, because coincident breakpoints stop the transient. The noise bench sizes the sources, and
+# jelsa.noisebench passes them on as parameters: the input source so that the preamplifier passes the .noise figure
+# (the density 2 sigma^2 Ts sinc^2(pi f Ts) weighted by the .noise gain shape), and a drain current source for each
+# latch device from the kit's noise of a replica at the latch's bias where LEB falls through a quarter of VDDA. A held
+# source is almost constant over the latch's short integration window, so its sigma is set for the window's variance,
+# S/(2 T) = sigma^2 (1 - T/(3 Ts)) for T under Ts, T being the time from that instant to LP reaching half VDDA.
+# At STATIC_RELTOL a run of 260 decisions at tt decided as one at 1e-4 but for 2, with the same noise sequence.
+DECISIONS, LEVEL_SIGMAS = 300, 1.57
+NOISE_STEP_NS, NOISE_DELAY_NS, LATCH_NOISE_HZ = 0.6013, 0.0271, 1e9
+STATIC_RELTOL, STATIC_STEP_NS = 1e-3, 0.1
+STATIC_END = RESET + DECISIONS * (HIGH + LOW) - LOW + 1
+LATCH_DEVICES = ("MPL1", "MPL2", "MPL3", "MPL4", "MNL3", "MNL4")
+BIAS_NETS = ("lt", "lp", "lq", "lx", "ly", "pop", "pon")
+
+
+def device_sizes(path=ROOT / "sizing" / "comparator.json"):
+    return json.loads(Path(path).read_text())["devices"]
+
+
+def replica(name):
+    """A latch device's copy at bench level, each terminal held at the bias, its drain current read through H."""
+    _, group, drain, gate, source, body = next(entry for entry in DEVICES if entry[0] == name)
+    device = device_sizes()[group]
+    width, length, fingers = device["W"], device["L"], device["nf"]
+    finger = width / fingers
+
+    def area(count):
+        return f"{count * finger * 0.29:.6g}"
+
+    def perimeter(count):
+        return f"{2 * count * (finger + 0.29):.6g}"
+
+    def bias(net):
+        return {"VDDA": "{vdd}", "VSSA": "0"}.get(net, "{b_" + net.lower() + "}")
+
+    key = name.lower()
+    return "\n".join([
+        f"XR{key} RD{key} RG{key} RS{key} RB{key} sky130_fd_pr__{device['model']} L={length} W={width} nf={fingers} "
+        f"ad={area((fingers + 1) // 2)} as={area((fingers + 2) // 2)} pd={perimeter((fingers + 1) // 2)} "
+        f"ps={perimeter((fingers + 2) // 2)} nrd={0.29 / width:.6g} nrs={0.29 / width:.6g} sa=0 sb=0 sd=0 mult=1 m=1",
+        f"VRD{key} RD{key} RE{key} 0",
+        f"VRE{key} RE{key} 0 {bias(drain)}",
+        f"VRG{key} RG{key} 0 dc {bias(gate)} ac 1",
+        f"VRS{key} RS{key} 0 {bias(source)}",
+        f"VRB{key} RB{key} 0 {bias(body)}",
+        f"HR{key} RN{key} 0 VRD{key} 1"])
+
+
+def latch_source(name):
+    """A latch device's drain noise: a unit trrandom voltage into a G source, because ngspice holds the first value
+    of a trrandom current source for the whole run."""
+    _, _, drain, _, source, _ = next(entry for entry in DEVICES if entry[0] == name)
+    ends = [f"xdut.{net.lower()}" if net != "VSSA" else "0" for net in (source, drain)]
+    key = name.lower()
+    return (f"VN{key} NZ{key} 0 dc 0 trrandom(2 {{ts}} {NOISE_DELAY_NS}n 1 0)\n"
+            f"GN{key} {ends[0]} {ends[1]} NZ{key} 0 {{noise*latch*nl_{key}}}")
+
+
+def latch_sizing(name):
+    key = name.lower()
+    return f"""noise v(rn{key}) vrg{key} lin 1 {LATCH_NOISE_HZ:g} {LATCH_NOISE_HZ:g}
+let density = mean(onoise_spectrum)
+let current = density/sqrt(2*$latch_window_s*(1 - $latch_window_s/(3*{NOISE_STEP_NS}e-9)))
+let static_latch_{key}_pa = 1e12*density
+let static_latch_{key}_na = 1e9*current
+print static_latch_{key}_pa static_latch_{key}_na
+destroy all"""
+
+
+LATCH_NOISE = f"""
+* Read the latch bias where LEB falls through a quarter of VDDA, and the integration window up to LP at half VDDA
+let quarter = v(vdda)[0]/4
+let middle = v(vdda)[0]/2
+meas tran bias_time when v(xdut.leb)=$&quarter fall=1
+meas tran integrated_time when v(xdut.lp)=$&middle rise=1
+let window = integrated_time - bias_time
+let static_latch_window_ns = 1e9*window
+print static_latch_window_ns
+if window le 0 or window ge {NOISE_STEP_NS}e-9
+  echo Error: the latch window lies outside 0 to {NOISE_STEP_NS} ns
+end
+set latch_window_s = $&window
+{chr(10).join(f"meas tran bias_{net} find v(xdut.{net}) at=bias_time" + chr(10) + f"alterparam b_{net} = $&bias_{net}" for net in BIAS_NETS)}
+
+* Size each latch device's source from its replica's drain noise at that bias
+alterparam rforce=1
+reset
+{chr(10).join(latch_sizing(name) for name in LATCH_DEVICES)}"""
+
+NOISE = (NOISE.replace("{replicas}", "\n".join(replica(name) for name in LATCH_DEVICES) + f"\n.param ts={NOISE_STEP_NS}n "
+                       + " ".join(f"b_{net}=0" for net in BIAS_NETS))
+         .replace("{latch_noise}", LATCH_NOISE).replace("{ts}", f"{NOISE_STEP_NS}e-9"))
+
+STATIC = SUPPLIES + f"""
+.option klu trtol=1
+.param rforce=1e12 noise=0 latch=1 sigma=0 ts={NOISE_STEP_NS}n na=0 low=0 high=0
+.param {' '.join(f'nl_{name.lower()}=0' for name in LATCH_DEVICES)}
+.csparam sigma_v = {{sigma}}
+VC CLKC 0 pulse(0 {{vddl}} {RESET:g}n {EDGE:g}n {EDGE:g}n {HIGH - EDGE:g}n {HIGH + LOW:g}n)
 VS SAMPLE 0 0
-VN INN 0 {vcm}
-VF LEBF 0 {vdd}
-RF LEBF xdut.LEB {rforce}
-VR RAMP 0 dc 0 pwl(0 {-span*ramping} {steps*period} {span*ramping})
-VD INP N0 dc {trip-1.5*sigma*(1-ramping)} ac 1
-VN0 N0 RAMPN dc 0 trnoise({na} {nt} 0 0)
-VD1 INP1 N1 dc {trip-0.5*sigma*(1-ramping)}
-VN1 N1 RAMPN dc 0 trnoise({na} {nt} 0 0)
-VD2 INP2 N2 dc {trip+0.5*sigma*(1-ramping)}
-VN2 N2 RAMPN dc 0 trnoise({na} {nt} 0 0)
-VD3 INP3 N3 dc {trip+1.5*sigma*(1-ramping)}
-VN3 N3 RAMPN dc 0 trnoise({na} {nt} 0 0)
-ER RAMPN INN RAMP 0 1
-XDUT1 VDDA 0 VDDL INP1 INN IBIAS1 CLKC SAMPLE OUTP1 OUTN1 comparator
-XDUT2 VDDA 0 VDDL INP2 INN IBIAS2 CLKC SAMPLE OUTP2 OUTN2 comparator
-XDUT3 VDDA 0 VDDL INP3 INN IBIAS3 CLKC SAMPLE OUTP3 OUTN3 comparator
-IB1 IBIAS1 0 10u
-IB2 IBIAS2 0 10u
-IB3 IBIAS3 0 10u
-CP1 OUTP1 0 10f
-CP2 OUTP2 0 10f
-CP3 OUTP3 0 10f
+* The search alters VP and VM, the two levels alternate through VAP and VAN, and the noise enters through VZ
+VP INS 0 pwl(0 {{vcm+low/2}} 1n {{vcm+low/2}})
+VAP INA INS pulse(0 {{(high-low)/2}} {RESET + HIGH + INPUT_DELAY:g}n {EDGE:g}n {EDGE:g}n {HIGH + LOW - EDGE:g}n {2 * (HIGH + LOW):g}n)
+VZ INP INA dc 0 trrandom(2 {{ts}} {NOISE_DELAY_NS}n {{noise*na}} 0)
+VM INM 0 pwl(0 {{vcm-low/2}} 1n {{vcm-low/2}})
+VAN INM INN pulse(0 {{(high-low)/2}} {RESET + HIGH + INPUT_DELAY:g}n {EDGE:g}n {EDGE:g}n {HIGH + LOW - EDGE:g}n {2 * (HIGH + LOW):g}n)
+{chr(10).join(latch_source(name) for name in LATCH_DEVICES)}
 .control
+set num_threads=1
+
+* Search the trip point with the sources off
+{both_searches()}
+if failed eq 0
+  let static_trip_uv = 500*(trip_h + trip_l)
+  print static_trip_uv
+
+* Run the decisions with every source on, at the two levels about the trip point
+  let low_v = 1e-6*static_trip_uv - {LEVEL_SIGMAS}*sigma_v
+  let high_v = 1e-6*static_trip_uv + {LEVEL_SIGMAS}*sigma_v
+  set low_s = $&low_v
+  set high_s = $&high_v
+  alterparam low = $low_s
+  alterparam high = $high_s
+  alterparam noise = 1
+  reset
+  option reltol={STATIC_RELTOL:g}
+  tran {STATIC_STEP_NS}n {STATIC_END:g}n 0 {MAX_STEP_NS}n
+  rusage time traniter
+  let static_vdda = v(vdda)[0]
+  let static_vddl = v(vddl)[0]
+  let static_level_low_uv = 1e6*low_v
+  let static_level_high_uv = 1e6*high_v
+  let static_noise_uv = 1e6*sigma_v
+  print static_vdda static_vddl static_level_low_uv static_level_high_uv static_noise_uv
+
+* Write the waveforms for the fit
+  let lx = v(xdut.lx)
+  let ly = v(xdut.ly)
+  let vin = v(ina) - v(inn)
+  set wr_singlescale
+  set wr_vecnames
+  set numdgt=12
+  wrdata static_wave.txt clkc outp outn lx ly vin
+end
+.endc"""
+
+# The second simulation of the input source: the preamplifier held in its .noise state, its input driven by the
+# trrandom source as the static case sizes it, and the output's variance over SOURCE_NS read back to the input
+SOURCE_NS = 10000
+SOURCE = SUPPLIES + f"""
+.option trtol=1 reltol=1e-4
+.param na=0
+VC CLKC 0 {{vddl}}
+VS SAMPLE 0 0
+VN INN 0 {{vcm}}
+VD INP INZ dc 0
+VZ INZ INN dc 0 ac 1 trrandom(2 {NOISE_STEP_NS}n {NOISE_DELAY_NS}n {{na}} 0)
+* Hold the latch in reset with the preamplifier released, as in the noise bench
+VF LEBF 0 {{vdd}}
+RF LEBF xdut.LEB 1
+.control
+set num_threads=1
+
+* Size the source as the noise bench does
 op
-noise v(xdut.pop, xdut.pon) VD dec 20 1k 100G 1
+noise v(xdut.pop, xdut.pon) VZ dec 20 1k 100G 1
 setplot noise1
-let gain2 = onoise_spectrum[0]^2/inoise_spectrum[0]^2
-let shape = onoise_spectrum^2/inoise_spectrum^2
-let enbw = integ(shape)/gain2
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+let angle = pi*frequency*{NOISE_STEP_NS}e-9
+let passed = integ((sin(angle)/angle)^2*onoise_spectrum^2/inoise_spectrum^2)
 setplot noise2
-let noise_uv = 1e6*onoise_total/sqrt(noise1.gain2)
-print noise_uv
-* Size the trnoise density so that the preamplifier passes the .noise figure
-let sigma_v = 1e-6*noise_uv
-let na_v = sigma_v/sqrt(2*0.3013n*noise1.enbw[length(noise1.enbw)-1])
-set sigma_s = $&sigma_v
-set na_s = $&na_v
-* Find the trip point on a slow ramp with the latch running
-alterparam rforce=1e12
+let source_noise_uv = 1e6*onoise_total/noise1.gain
+let source_uv = 1e6*onoise_total/sqrt(2*{NOISE_STEP_NS}e-9*noise1.passed[length(noise1.passed) - 1])
+print source_noise_uv source_uv
+set gain_s = $&noise1.gain
+set noise_s = $&source_noise_uv
+let source_v = 1e-6*source_uv
+set source_s = $&source_v
+destroy all
+
+* Drive the held preamplifier with it and read the output's variance back to the input
+alterparam na = $source_s
 reset
-tran 0.1n 0.768u
-let half = v(vddl)[0]/2
-meas tran first_high when v(outp)=$&half td=30n rise=1
-let step = floor((first_high - 4n)/12n)
-let trip_v = -5m + 10m*(step - 0.33)/64
-let trip_mv = 1e3*trip_v
-print trip_mv
-set trip_s = $&trip_v
-alterparam trip=$trip_s
-alterparam sigma=$sigma_s
-alterparam na=$na_s
-alterparam ramping=0
-reset
-tran 12n 4.8117u 11.7n 0.3013n
-let half = v(vddl)[0]/2
-set half_s = $&half
-linearize v(outp) v(outp1) v(outp2) v(outp3)
-let static_level0 = $trip_s - 1.5*$sigma_s
-let static_level1 = $trip_s - 0.5*$sigma_s
-let static_level2 = $trip_s + 0.5*$sigma_s
-let static_level3 = $trip_s + 1.5*$sigma_s
-let static_decisions0 = length(v(outp))
-let static_decisions1 = length(v(outp1))
-let static_decisions2 = length(v(outp2))
-let static_decisions3 = length(v(outp3))
-let static_ones0 = mean(v(outp) gt $half_s)*static_decisions0
-let static_ones1 = mean(v(outp1) gt $half_s)*static_decisions1
-let static_ones2 = mean(v(outp2) gt $half_s)*static_decisions2
-let static_ones3 = mean(v(outp3) gt $half_s)*static_decisions3
-print static_level0 static_ones0 static_decisions0
-print static_level1 static_ones1 static_decisions1
-print static_level2 static_ones2 static_decisions2
-print static_level3 static_ones3 static_decisions3
+tran {STATIC_STEP_NS}n {20 + SOURCE_NS}n 0 {MAX_STEP_NS}n
+rusage time traniter
+let swing = v(xdut.pop) - v(xdut.pon)
+meas tran swing_rms rms swing from=20n to={20 + SOURCE_NS}n
+meas tran swing_mean avg swing from=20n to={20 + SOURCE_NS}n
+let delivered_uv = 1e6*sqrt(swing_rms^2 - swing_mean^2)/$gain_s
+let delivered_ratio = delivered_uv/$noise_s
+print delivered_uv delivered_ratio
 .endc"""
 
 BENCHES = {
@@ -474,6 +615,7 @@ BENCHES = {
     "tb_comparator_tdec": TDEC,
     "tb_comparator_sampling": SAMPLING,
     "tb_comparator_static": STATIC,
+    "tb_comparator_source": SOURCE,
 }
 
 

@@ -104,8 +104,8 @@ def run_charge(arguments):
         rows = read_columns(path, 4)
         worst, slope = charge_error([(row[1], row[3]) for row in rows])
         print(f"charge_error_{case}_fc = {worst * 1e15:.6g}")
-        print(f"cin_{case}_ff = {slope * 1e15 / 2:.6g}")
-        capacitances.append(slope * 1e15 / 2)
+        print(f"cin_{case}_ff = {slope * 1e15:.6g}")
+        capacitances.append(slope * 1e15)
     print(f"cin_ff = {max(capacitances):.6g}")
     return 0
 

@@ -16,8 +16,8 @@ CONFIG = "signoff/adc_core.toml"
 SCHEMATIC = Path("build/xschem/comparator.spice")
 WIRED = Path("build/firstcut/comparator.spice")
 RUNS = Path("build/signoff/adc_core.sim.comparator_noise+comparator_tdec/spec")
-# The decision-time bench prints its figures from its post script
-FIGURES = {"comparator_noise": ("run.log", "noise_uv"), "comparator_tdec": ("post.log", "tdec_ns")}
+# The noise bench's driver keeps the .noise deck's log, and the decision-time bench prints from its post script
+FIGURES = {"comparator_noise": ("noise.log", "noise_uv"), "comparator_tdec": ("post.log", "tdec_ns")}
 SUPPLIES = {"tt": 3.3, "ss_hot": 3.0, "ss_cold": 3.0, "ff_hot": 3.6, "ff_cold": 3.6,
             "sf_hot": 3.0, "sf_cold": 3.0, "fs_hot": 3.0, "fs_cold": 3.0}
 RAILS = {"VSSA", "VDDA", "VDDL"}
@@ -221,8 +221,8 @@ def run_predict(arguments):
     print("running the noise and decision-time benches on the wired schematic")
     command = ["signoff", "sim", CONFIG, *FIGURES, "--schematic", "-D", f"comparator_schematic={WIRED}"]
     status, lines = simulate(command)
-    # signoff sim exits 1 whenever a row is unmet or not measured, and noise_static is never measured by
-    # these benches, so status 1 is accepted here and every run that is read must have been judged valid.
+    # signoff sim exits 1 whenever a row is unmet or not measured, so status 1 is accepted here and every run
+    # that is read must have been judged valid.
     if status not in (0, 1):
         raise FirstCutError(f"'{' '.join(command)}' exited with {status}")
     verdicts = run_verdicts(lines)

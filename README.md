@@ -4,15 +4,17 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, decision-time, memory, latch-start and sampling rows at every corner on its reduced netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (noise_static) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, static noise, decision-time, memory, latch-start and sampling-charge rows at every corner on its reduced netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (pair_input_cap) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
-These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) from `signoff run signoff/adc_core.toml` on the reduced rc netlist (see Comparator extraction), run in the working tree of the comparator-cost issue. Its verdicts are those of the comparator-repair issue: every comparator row is met but noise_static, which stays on the pending list, and the four faults are caught. The two prediction errors compare the run with the predictions that `python3 -m jelsa.firstcut` wrote in the comparator-repair issue.
+These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) on the reduced rc netlist (see Comparator extraction). The rows of comparator_noise and comparator_sampling come from `signoff sim signoff/adc_core.toml comparator_noise` and `... comparator_sampling` at every corner in the working tree of the noise-proof issue, and the others from `signoff run signoff/adc_core.toml` in the working tree of the comparator-cost issue. Every comparator row is met but pair_input_cap, which stays on the pending list. The two prediction errors compare the runs with the predictions that `python3 -m jelsa.firstcut` wrote in the comparator-repair issue.
 
 | row | worst | limit | where |
 | --- | --- | --- | --- |
 | noise (.noise, latch held in reset) | 164.6 uV (0.16 LSB) | 350 uV | ff_hot, 3.0 V |
+| noise_static, decision sigma of the static case over the .noise figure | 0.894 to 1.028 (standard error 0.067 to 0.076) | 0.8 to 1.25 | ss_cold and sf_cold |
+| decision_sigma (own row), fitted decision sigma | 163.0 uV | 350 uV | ff_hot |
 | decision_time, 1 mV past the trip point of each history | 11.94 ns | 15 ns | ss_hot, 3.0 V |
 | decision_memory (own row), trip after high minus trip after low | 0 mV, resolved to 0.01 mV | within 0.1 mV | every point |
 | latch_start (own row), latch delay over the preamplifier time constant | 3.19 | at least 2.5 | sf_hot, 3.0 V |
@@ -20,10 +22,10 @@ These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V wher
 | noise_prediction, against the first cut with its wire-load estimate | 3.1 % | 25 % | ss_hot |
 | decision_time_prediction, against the same | 13.3 % | 25 % | ff_cold |
 | sampling_charge (own row) | 0.38 fC | 0.5 fC | fs_hot |
-| pair_input_cap (own row) | 26.1 fF | 34 fF | ff_cold |
+| pair_input_cap (own row), capacitance one input sees | 52.2 fF, unmet | 34 fF | ff_cold, SAMPLE high |
 | area of the cell (lvs) | 3,858 um2 | | |
 
-The trip point (stretch row trip_point) lies between -1.32 mV and -0.32 mV. The CLKC and SAMPLE level shifters are slowest at sf_cold 3.6 V (1.08 ns and 2.17 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.81 ns and 1.67 ns (fs_hot). The static noise case has not been run on the repaired cell. Its last run by hand, on the landed cell at tt, gave a ratio of 1.71 against the noise_static limit of 1.25.
+The trip point (stretch row trip_point) lies between -1.32 mV and -0.32 mV. The CLKC and SAMPLE level shifters are slowest at sf_cold 3.6 V (1.08 ns and 2.17 ns). At fs 3.6 V, the shifter's worst case in this kit, they take 0.81 ns and 1.67 ns (fs_hot).
 
 ## Setting up
 
@@ -80,6 +82,45 @@ The decision-time bench finds the trip point after a high and after a low decisi
 
 The search and the timing run take their steps from the local truncation error (trtol 1) under a 0.5 ns limit, at reltol 1e-4 for the search (1e-3 for its two ends at +-5 mV, which only check the bracket) and 3e-4 for the timing run. On the reduced netlist at ff_cold 3.6 V, a search input decided every point of a 2 uV grid about the trip point as a run at a fixed 25 ps step did, where a fixed 0.1 ns step, which the bisection used, moved the trip point by 7 uV. At the fixed 0.1 ns step two searches at ff_cold 3.6 V that reached the trip point by different inputs also ended 22 uV apart, which is the size of the memory of 0.029 mV that the bisection reported at tt 3.6 V. The 2 uV search of the comparison above reads -1.7 to 4.3 uV at its three corners. At tt every edge of the timing run lay within 11 ps of a run at a fixed 10 ps step. The bench also prints the CPU time and the iterations of its timing run and their cost per simulated microsecond (timing_cpu_s, timing_iterations and cpu_s_per_us), from ngspice's own report.
 
+## Static noise case
+
+The noise bench comparator_noise is a command, `python3 -m jelsa.noisebench`. In every run it runs the .noise deck (xschem/tb_comparator_noise.sch) on signoff's header and cell netlist. In the run at the corner's own supply, which signoff names after the corner, it then runs the static case (xschem/tb_comparator_static.sch), since the rows noise_static and decision_sigma have no supply sweep. A run that prints an ngspice error, exits with an error or leaves no waveform fails.
+
+The static case runs the comparator at the control's timing, which the generator reads from sizing/dac.json (20 ns evaluate, 15 ns settle). It first finds the trip point with every noise source off, by the search of the decision-time bench after a high and after a low decision, and takes their mean. The noise-free input then alternates from one evaluate window to the next between the trip point minus and plus 1.57 times the .noise figure, the levels that tell most about sigma, for 300 decisions (150 a level). Each decision is read from OUTP and OUTN where CLKC falls, and `jelsa.noisefit` fails a run in which a window has no LX or LY crossing of VDDA/2 or in which both outputs sit on one side of VDDL/2. A probit fit of the two counts gives the decision sigma, and the inverse of the model's information at the fitted point gives its standard error. At the design point that error is 7.4 % with 300 decisions, and the stretch row noise_static_error prints it at every corner.
+
+| noise source | where | size |
+| --- | --- | --- |
+| input | a trrandom voltage held for 0.6013 ns, in series with INP | its density 2 sigma^2 Ts sinc^2(pi f Ts), weighted by the .noise gain shape, passes the .noise figure through the preamplifier |
+| each latch device (MPL1 and MPL2 of the latch input, MPL3, MPL4, MNL3 and MNL4 of the cross-coupled pairs) | a G source from source to drain, driven by a unit trrandom voltage held for 0.6013 ns | the kit's drain noise at 1 GHz of a replica device held at the latch bias where LEB falls through VDDA/4, with sigma set for the variance over the latch's integration window T (from that instant to LP at VDDA/2): S/(2T) = sigma^2 (1 - T/(3 Ts)) |
+
+Note that ngspice holds the first value of a trrandom current source for the whole run, so the latch sources are G sources (tests/test_trrandom.py shows both). Every source repeats under signoff's fixed seed: two runs of the bench at tt printed the same static figures. All corners draw the same noise sequence, so their fits are not independent samples. The cross-coupled devices are nearly off at the bias instant, and their sources come out under 1 nA against 56 nA for MPL1 at tt.
+
+The bench comparator_source checks the input source by a second simulation. It holds the preamplifier in its .noise state, drives it with the source as the noise bench sizes it for 10 us, and reads the variance of the output back to the input. You run it with `signoff sim signoff/adc_core.toml comparator_source --corner tt`.
+
+| run at tt | figure |
+| --- | --- |
+| .noise figure | 143.3 uV |
+| delivered by the sized source (comparator_source) | 144.1 uV (ratio 1.005) |
+| decision sigma with every source | 132.8 uV (ratio 0.927) |
+| decision sigma without the latch sources (`--latch-noise 0`) | 132.8 uV (the same counts, with 8 of the 300 decisions changed) |
+| decision sigma of the latch sources alone (input source off, levels at plus and minus 47 uV) | 31.3 uV, standard error 7.9 % |
+
+The latch therefore adds about 31 uV in quadrature at tt, some 3 % of the decision sigma, which the counts of 300 decisions can't resolve. The variant without latch sources ran `python3 -m jelsa.noisebench --latch-noise 0` in a copy of the tt run folder, and the latch-alone run a copy of the static deck with the input source set to zero and the .noise figure to 30 uV. The source check (comparator_source) cost 122 CPU-s.
+
+The table below gives the static case at every corner from the `signoff sim` run of the Comparator figures. The trip point is that of the search with the sources off, and the CPU time is that of the static case's ngspice run, with eight runs sharing the cores.
+
+| corner | .noise figure, uV | trip point, uV | high decisions, low and high level (of 150) | decision sigma, uV | standard error | static_ratio | CPU-s | latch window, ns |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 143.3 | -710.4 | 5, 141 | 132.8 | 7.55 % | 0.927 | 196 | 0.211 |
+| ss_hot | 157.8 | -525.3 | 6, 143 | 144.5 | 7.47 % | 0.916 | 195 | 0.343 |
+| ss_cold | 127.1 | -318.1 | 5, 143 | 113.6 | 7.54 % | 0.894 | 198 | 0.362 |
+| ff_hot | 164.4 | -1322 | 8, 141 | 163.0 | 7.41 % | 0.991 | 198 | 0.143 |
+| ff_cold | 132.2 | -1012 | 6, 139 | 129.6 | 7.51 % | 0.981 | 189 | 0.127 |
+| sf_hot | 161.4 | -627.1 | 6, 139 | 158.3 | 7.51 % | 0.981 | 171 | 0.314 |
+| sf_cold | 130.5 | -385.0 | 10, 141 | 134.1 | 7.41 % | 1.028 | 215 | 0.316 |
+| fs_hot | 161.7 | -642.9 | 6, 143 | 148.0 | 7.47 % | 0.916 | 202 | 0.253 |
+| fs_cold | 129.5 | -401.9 | 6, 143 | 118.6 | 7.47 % | 0.916 | 193 | 0.261 |
+
 ## First-cut predictions
 
 The rows noise_prediction and decision_time_prediction compare the extracted comparator with the "predicted" table in sizing/comparator.json, which holds the noise and decision time at each corner's own supply. You write that table with `python3 -m jelsa.firstcut` from the project's root after `make all`. The command copies build/xschem/comparator.spice into build/firstcut/comparator.spice with one capacitor from every net but VSSA, VDDA and VDDL to VSSA, and then runs both benches on that copy:
@@ -104,7 +145,7 @@ python3 -m jelsa.firstcut fit-wiring OLD_TREE/build/extracted/comparator.spice O
 
 The fit prints every net with its residual. TAIL is the worst (28 fF above the fit), so its estimate is low.
 
-The first cut stops with a message, and writes nothing, when signoff sim exits with a status other than 0 or 1, when signoff reports a run that it reads as void, and when a log or a figure is missing or is not a finite number. Note that signoff sim exits with 1 whenever a row is unmet or not measured, and noise_static is never measured by these two benches, so that status alone is not a failure.
+The first cut stops with a message, and writes nothing, when signoff sim exits with a status other than 0 or 1, when signoff reports a run that it reads as void, and when a log or a figure is missing or is not a finite number. Note that signoff sim exits with 1 whenever a row is unmet or not measured, so that status alone is not a failure. The noise bench also runs the static case at each corner's own supply, which adds about 30 CPU-minutes to the first cut.
 
 ## gm/ID tables
 
@@ -315,15 +356,15 @@ CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the 
 | guard-ring check (make check-guard-ring) | 1 | 0.4 | under 0.1 | |
 | netlists, layout, rc extraction and reduction of the comparator (make netlists layout extracted) | 1 | 42 | 0.7 | 10 for three cells |
 | signoff lock, drc, lvs and pex of the comparator | 1 | 18 | 0.3 | |
-| comparator_noise | 27 | 3.7 | 1.7 | 10 for the three |
+| comparator_noise, .noise deck | 27 | 3.9 | 1.8 | 10 for the three |
 | comparator_tdec | 21 | 18.9 | 6.6 | |
 | comparator_sampling | 9 | 3.9 | 0.6 | |
 | faults, with the cost of running the benches eight at a time (the rest of `signoff run signoff/adc_core.toml`, 705 CPU-s in all) | 4 | | 2.6 | 5 |
 | signoff csa | 1 | 2.1 | under 0.1 | 3 for the CSA benches, not built yet |
-| static noise case (comparator_static) | not in CI | | | 40 |
+| comparator_noise, static case at each corner's own supply, 300 decisions | 9 | 195 (171 to 215) | 29.3 | 40 (4.5 a corner) |
 | dac_settle, shaping and kickback, conversion, ef_carry | not built yet | | | 6, 3, 15 and 5 |
 | whole .ci/run | | | 22.3 | about 104 at full coverage |
 
 The comparator benches cost 8.9 CPU-minutes in all, against the 10 that they may take. A decision-time run holds 8 search transients of 75 ns and a timing run of 555 ns. The timing runs cost 9.5 to 16.8 CPU-s per simulated microsecond (figure cpu_s_per_us of the same runs), where the full rc netlist cost 48 to 51 at a fixed 50 ps step and the reduced one 19 to 25 (see Comparator extraction). The whole .ci/run took 6.7 minutes on 8 cores. The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest decision-time run and the fault builds) is about 6 minutes, so the serial path plus half the CPU-minutes is about 17 minutes, within the 45-minute rule. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above (802 CPU-s), because it first repeats the clean runs that the faults are judged against.
 
-The static noise case (bench comparator_static) is not run in CI. It cost about 13 CPU-minutes for one corner on the landed comparator, and you run it by hand with `signoff sim signoff/adc_core.toml comparator_static --corner tt`.
+The two comparator_noise rows come from the noise-proof issue, from the `noise_cpu_s` and `static_cpu_s` figures that `jelsa.noisebench` prints (the CPU time of each ngspice run) in the `signoff sim signoff/adc_core.toml comparator_noise` run of the Static noise case, with eight runs sharing the cores. The static case costs at most 3.6 CPU-minutes at a corner against the 4.5 that the plan allows, of which the trip-point search takes about 15 CPU-s and the 300 decisions (10.5 us of simulated time) the rest.
