@@ -1,17 +1,29 @@
 # jelsa-sizer build
 
-PYTHON ?= python3
 ROOT := $(CURDIR)
+SYSTEM_PYTHON := $(shell command -v python3)
+VENV := $(ROOT)/build/venv
+PYTHON ?= $(VENV)/bin/python
+# Put the environment first on PATH, so that signoff's bench scripts run its python3
+export PATH := $(VENV)/bin:$(PATH)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
 BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static tb_comparator_source
 
-.PHONY: all tables netlists layout test pytest check-guard-ring check-shaping signoff clean
+.PHONY: all venv tables netlists layout test pytest check-guard-ring check-shaping signoff clean
 
-all: tables netlists layout
+all: venv tables netlists layout
 
-# Build the gm/ID tables into the cache (JELSA_CACHE, or ~/.cache/jelsa); a cached table loads in under a second
-tables:
+# Make the Python environment with the package and its test extra; `build/venv/bin/jelsa` is the command
+venv: $(VENV)/installed
+
+$(VENV)/installed: pyproject.toml
+	$(SYSTEM_PYTHON) -m venv --system-site-packages $(VENV)
+	PIP_DISABLE_PIP_VERSION_CHECK=1 $(VENV)/bin/pip install -q -e '.[test]' < /dev/null
+	touch $@
+
+# Build the gm/ID tables into the cache (JELSA_CACHE, or ~/.cache/jelsa); a cached table loads in about a second
+tables: venv
 	PYTHONPATH=src $(PYTHON) -m jelsa tables --kit sky130A --devices g5v0d10v5
 	PYTHONPATH=src $(PYTHON) -m jelsa tables --kit sky130A --devices 01v8
 
@@ -52,7 +64,7 @@ build/extracted/comparator_rc.spice: build/extracted/comparator_rc_full.spice sr
 # Tests and sign-off
 test: all pytest test-rtl check-guard-ring check-shaping signoff
 
-pytest:
+pytest: venv
 	$(PYTHON) -m pytest -q tests
 
 check-guard-ring: build/gds/comparator.gds

@@ -512,9 +512,7 @@ proc build {} {
     set height [expr {($y2 - $y1) * $layout::mag_unit}]
     layout::say [format "cell %.2f x %.2f um, %.0f um2" $width $height [expr {$width * $height}]]
 
-    # Check and write
-    drc style drc(full)
-    layout::say "magic drc: [layout::drc_report] errors"
+    # Write, leaving DRC to signoff's drc check
     save comparator
     gds write $gds
     layout::gds_text $gds comparator input_pair 83 44 {*}$pair_label

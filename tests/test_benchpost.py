@@ -339,3 +339,15 @@ def test_search_keeps_the_lowest_high_before_the_bracket_closes():
     steps = [(0, -0.65, 1, 1.8, 0.0), (1, -0.55, 1, 1.8, 0.0), (2, -1.1, 0, 0.0, 1.8), (3, -0.6, 1, 1.8, 0.0)]
     with pytest.raises(benchpost.BenchError, match="outside the bracket from -1.1 mV to -0.65 mV"):
         benchpost.check_search("low", steps, 1.8)
+
+
+@pytest.mark.parametrize("count, fits", [(9, False), (10, True)])
+def test_charge_needs_ten_rows(tmp_path, count, fits):
+    print(f"{count} rows of a ramp {'fit' if fits else 'are too few to fit'}")
+    path = tmp_path / "ramp.txt"
+    path.write_text("".join(f"{step}e-9 {step * 0.1:.3f} {step}e-9 {step * 4e-15:.3e}\n" for step in range(count)))
+    if fits:
+        assert len(benchpost.read_columns(path, 4)) == count
+    else:
+        with pytest.raises(benchpost.BenchError, match="too few"):
+            benchpost.read_columns(path, 4)

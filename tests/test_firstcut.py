@@ -70,6 +70,44 @@ def test_fit_on_a_hand_netlist(tmp_path):
     assert base == pytest.approx(1.0) and slope == pytest.approx(2.5)
 
 
+def fit_project(tmp_path, monkeypatch, commits):
+    (tmp_path / "sizing").mkdir()
+    (tmp_path / "sizing/comparator.json").write_text(json.dumps({"bits": 1}))
+    (tmp_path / "cell.spice").write_text(SCHEMATIC)
+    (tmp_path / "extracted.spice").write_text(EXTRACTED)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(firstcut, "commit_of", lambda path: commits[Path(path).name])
+
+
+def test_fit_wiring_reports_residuals_on_a_hand_netlist(tmp_path, monkeypatch, capsys):
+    fit_project(tmp_path, monkeypatch, {"extracted.spice": "0a1b2c3", "cell.spice": "0a1b2c3"})
+    assert firstcut.main(["fit-wiring", "extracted.spice", "cell.spice"]) == 0
+    output = capsys.readouterr().out
+    print(output)
+
+    # The fit 1 fF + 2.5 fF per terminal leaves A +0.5, B -1 and C +0.5 fF, rms sqrt(1.5 / 3)
+    rows = {words[0]: [float(word) for word in words[1:]] for words in map(str.split, output.splitlines())
+            if words and words[0] in ("A", "B", "C")}
+    assert rows == {"A": [1, 4.0, 3.5, 0.5], "B": [2, 5.0, 6.0, -1.0], "C": [3, 9.0, 8.5, 0.5]}
+    assert "C = 1.000 fF + 2.500 fF per terminal, rms residual 0.71 fF, worst B -1.00 fF" in output
+
+    # Check what the sizing file keeps
+    sizing = json.loads((tmp_path / "sizing/comparator.json").read_text())
+    assert sizing["bits"] == 1
+    assert {key: sizing["wiring"][key] for key in ("base_ff", "per_terminal_ff", "rms_residual_ff")} == \
+        {"base_ff": 1.0, "per_terminal_ff": 2.5, "rms_residual_ff": 0.71}
+    assert "commit 0a1b2c3" in sizing["wiring"]["from"] and "on its 3 nets" in sizing["wiring"]["from"]
+
+
+def test_fit_wiring_refuses_netlists_of_two_commits(tmp_path, monkeypatch, capsys):
+    fit_project(tmp_path, monkeypatch, {"extracted.spice": "0a1b2c3", "cell.spice": "4d5e6f7"})
+    assert firstcut.main(["fit-wiring", "extracted.spice", "cell.spice"]) == 1
+    error = capsys.readouterr().err
+    print(error.strip())
+    assert "firstcut: extracted.spice and cell.spice are not from the same commit" in error
+    assert "wiring" not in json.loads((tmp_path / "sizing/comparator.json").read_text())
+
+
 def test_fit_needs_two_terminal_counts():
     with pytest.raises(firstcut.FirstCutError):
         firstcut.fit([(3, 10.0), (3, 12.0)])

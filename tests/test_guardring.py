@@ -9,7 +9,8 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).parent / "cases"))
 
-from guard_ring_cases import write_case  # noqa: E402
+from guard_ring_cases import (CORNER_SPUR, LEFT_GATE_RING, SIDE_SPUR,  # noqa: E402
+                              TIGHT_PTAP_OUTER, write_case)
 from jelsa.guardring import main  # noqa: E402
 
 
@@ -26,7 +27,13 @@ LAYOUT_CASES = {
     "gap_5nm": ({"ntap": "gap", "gap": 0.005}, 1, "n-tap ring open"),
     "gap_large": ({"ntap": "gap", "gap": 1.0}, 1, "n-tap ring open"),
     "ntap_missing": ({"ntap": "none"}, 1, "no n-tap in the pair well"),
+    "ntap_pplus": ({"ntap": "pplus"}, 1, "no n-tap in the pair well"),
+    "ntap_left_gate": ({"ntap_outer": LEFT_GATE_RING}, 1, "n-tap ring closed but short of the pair gates"),
     "ptap_broken": ({"ptap": "broken"}, 1, "p-tap ring open"),
+    "ptap_tight": ({"ptap_outer": TIGHT_PTAP_OUTER}, 0, "guard ring: PASS"),
+    "ptap_side_spur": ({"well_spur": SIDE_SPUR}, 1, "p-tap ring open"),
+    "ptap_corner_spur": ({"ptap_outer": TIGHT_PTAP_OUTER, "well_spur": CORNER_SPUR}, 1,
+                         "p-tap ring closed but short of the pair well"),
     "nsdm_missing": ({"omit": ("nsdm",)}, 1, "missing layer nsdm 93/44"),
     "hvi_missing": ({"omit": ("hvi",)}, 1, "missing layer hvi 75/20"),
     "tap_missing": ({"omit": ("tap",)}, 1, "missing layer tap 65/44"),

@@ -126,6 +126,27 @@ def test_one_bit_off_is_shaped_with_feedback_only():
     assert ratio[0] == pytest.approx(expected, abs=0.5)
 
 
+def test_etot_inband_figure_of_a_first_difference():
+    print("E_tot as the circular first difference of two in-band tones and one past the band, OSR 16")
+    tones = ((47, 1.0), (300, 0.5))
+    error = sum(tone(bin_, level, phase=0.3) for bin_, level in tones) + tone(3000, 1.0)
+    total = np.roll(error, 1) - error
+
+    # Each tone is scaled by |1 - exp(-jw)|^2 = 4 sin^2(w/2), and the one past the band is left out
+    shaped = sum(level ** 2 * 4 * math.sin(math.pi * bin_ / N) ** 2 for bin_, level in tones)
+    expected = 10 * math.log10(shaped / sum(level ** 2 for _, level in tones))
+    print(f"expected E_tot over E in band: {expected:.3f} dB")
+    assert expected < -20
+    assert model.inband_ratio_db(total, error, 16) == pytest.approx(expected, abs=1e-6)
+
+    # Row 0 has shaping on and row 1 off, as shaping_run lays them out
+    output = np.stack([tone(47, 0.4) + tone(100, 1e-4)] * 2)
+    rows = np.stack([total, total])
+    result = model.Conversions(output > 0, output, output, output, output, np.zeros(2, dtype=int),
+                               np.stack([error, error]), rows)
+    assert model.figures(result, 1, 16)["etot_inband_db"] == pytest.approx(expected, abs=1e-6)
+
+
 def test_sndr_against_quantization_and_comparator_noise():
     plus, minus = ideal_steps()
     lsb = 2.0 / 4096
@@ -212,8 +233,8 @@ def test_nominal_weights_match_the_charge_algebra(sizing, parameters):
     main_step = unit * sub / determinant
     sub_step = unit * bridge / determinant
     weights = model.solve_weights(model.nominal_network(sizing, parameters), sizing)
-    assert weights.plus[0, 11] == pytest.approx(2 * reference * 32 * main_step, rel=1e-12)
-    assert weights.plus[0, 0] == pytest.approx(2 * reference * sub_step, rel=1e-12)
+    assert weights.plus[0, 11] == pytest.approx(2 * reference * 32 * main_step, rel=1e-12, abs=0)
+    assert weights.plus[0, 0] == pytest.approx(2 * reference * sub_step, rel=1e-12, abs=0)
     assert np.allclose(weights.plus, weights.minus, rtol=1e-12)
 
     # Full scale, LSB and redundancy as printed
@@ -258,7 +279,7 @@ def test_coupling_from_a_bottom_plate_to_the_top(sizing, parameters):
     step_p = (coupling * sub + 4 * unit * bridge) / determinant
     unit, bridge, top, sub, determinant = hand_side(sizing, parameters)
     step_n = 4 * unit * bridge / determinant
-    assert weights.plus[0, 2] == pytest.approx(1.25 * (step_p + step_n), rel=1e-12)
+    assert weights.plus[0, 2] == pytest.approx(1.25 * (step_p + step_n), rel=1e-12, abs=0)
 
     # One femtofarad straight to the top outweighs the bit's own four units behind the bridge
     assert weights.plus[0, 2] > 1.5 * nominal.plus[0, 2]
@@ -284,7 +305,7 @@ def test_cap_corners_of_the_kit():
     assert model.cap_parameters("sky130A", "nom") == pytest.approx({"ca": 2.0e-3, "dw": 0.15})
     assert model.cap_parameters("sky130A", "high") == pytest.approx({"ca": 2.23e-3, "dw": 0.245})
     assert model.cap_parameters("sky130A", "low") == pytest.approx({"ca": 1.78e-3, "dw": 0.055})
-    assert model.mim_farads(2, 2, model.cap_parameters("sky130A")) == pytest.approx(9.245e-15)
+    assert model.mim_farads(2, 2, model.cap_parameters("sky130A")) * 1e15 == pytest.approx(9.245, rel=1e-9)
 
 
 @pytest.mark.parametrize("kit, corner, message", [("nokit", "nom", "kit nokit"), ("sky130A", "typ", "not one of")])
@@ -339,7 +360,7 @@ def test_reader_clean_netlist_equals_the_sizing(sizing, parameters):
     extracted = model.solve_weights(network, sizing)
     nominal = model.solve_weights(model.nominal_network(sizing, parameters), sizing)
     assert np.allclose(extracted.plus, nominal.plus, rtol=1e-12)
-    assert network.capacitance("TOPP", "BP11") == pytest.approx(32 * 9.245e-15)
+    assert network.capacitance("TOPP", "BP11") * 1e15 == pytest.approx(32 * 9.245, rel=1e-9)
 
 
 def test_reader_merges_resistance_pieces(sizing, parameters):
@@ -348,7 +369,9 @@ def test_reader_merges_resistance_pieces(sizing, parameters):
     split = model.read_netlist(CASES / "dac_extracted_rc.spice", sizing, parameters=parameters)
     clean = model.read_netlist(CASES / "dac_extracted.spice", sizing, parameters=parameters)
     for a, b in (("TOPP", "VSSA"), ("SUBN", "VSSA"), ("TOPN", "SUBN"), ("SUBP", "BP3")):
-        assert split.capacitance(a, b) == pytest.approx(clean.capacitance(a, b), rel=1e-9)
+        femtofarads = split.capacitance(a, b) * 1e15
+        print(f"{a} to {b}: {femtofarads:.4f} fF")
+        assert femtofarads == pytest.approx(clean.capacitance(a, b) * 1e15, rel=1e-9)
     assert np.allclose(model.solve_weights(split, sizing).plus, model.solve_weights(clean, sizing).plus, rtol=1e-12)
 
 
@@ -356,6 +379,8 @@ def test_reader_merges_resistance_pieces(sizing, parameters):
     ("dac_missing_unit.spice", "bit 9 of side n has 7 MIM devices, and the sizing gives 8"),
     ("dac_garbled.spice", r"dac_garbled.spice:\d+: can't read capacitor"),
     ("dac_unmapped.spice", "between topp and bp2 maps to no bit"),
+    ("dac_negative_resistor.spice", "dac_negative_resistor.spice:378: resistor Rw4 has the negative value -9.4"),
+    ("dac_garbled_resistor.spice", "dac_garbled_resistor.spice:378: can't read resistor 'Rw4 "),
 ])
 def test_reader_refuses_committed_bad_cases(sizing, parameters, case, message):
     with pytest.raises(ModelError, match=message):
@@ -444,6 +469,7 @@ def test_model_command_prints_figures():
     values = dict(line.split(" = ") for line in result.stdout.splitlines())
     for name in ("sfdr_on_db", "sfdr_off_db", "sfdr_gain_db", "sndr_db", "etot_inband_db", "overloads_on", "lsb_uv"):
         assert math.isfinite(float(values[name]))
+    assert float(values["etot_inband_db"]) < -6
     assert float(values["ktc_uv"]) == pytest.approx(126, rel=0.05)
     assert "conversions" in result.stderr
 

@@ -220,3 +220,11 @@ def test_device_that_cannot_be_merged_fails(tmp_path, capsys, device, message):
                       ".ends cell\n")
     assert rcreduce.main([str(source), "-o", str(tmp_path / "out.spice")]) == 1
     assert message in capsys.readouterr().err
+
+
+def test_root_search_stops_on_a_cycle():
+    print("looking up a root in a parent map that loops")
+    classes = rcreduce.Classes()
+    classes.parent = {"A__t0": "A__t1", "A__t1": "A__t2", "A__t2": "A__t0"}
+    with pytest.raises(rcreduce.ReduceError, match="piece A__t0 found no root within 3 steps, the number of joined pieces"):
+        classes.root("A__t0")

@@ -133,6 +133,29 @@ def test_sweep_file_reads(tmp_path):
     assert table[tables.QUANTITIES.index("cdd")].flat[0] == pytest.approx(3e-6)
 
 
+# The raw figures that one ngspice op printed for nfet_g5v0d10v5 at tt, 27 degC, L 1 um, W 2 um, VGS 1.2 V and
+# VDS 1.5 V, and the capacitances that an AC run of the same point measured at its terminals, in fF
+RAW_OP = {"cgg": 3.943429e-15, "cgs": -3.18154e-15, "cgd": -8.20919e-19, "cdd": 1.143449e-18,
+          "cgso": 6.406828e-16, "cgdo": 6.066518e-16, "capbd": 3.848057e-16}
+AC_FF = {"cgg": 5.18177, "cgs": 3.809886, "cgd": 0.6075639, "cdd": 0.992740}
+
+
+def test_capacitances_combine_as_an_ac_run_measures_them(tmp_path):
+    print("the raw figures of one op combine into the capacitances that an AC run of the same point measures")
+
+    def set_raw(names, columns):
+        for parameter, value in RAW_OP.items():
+            columns[names.index(f"@m.x0_0_0.msky130_fd_pr__nfet_g5v0d10v5[{parameter}]")] = np.full(
+                len(columns[0]), value)
+
+    write_sweep(tmp_path / "dc.raw", set_raw)
+    table = tables.read_sweep(tmp_path / "dc.raw", TINY)
+    for name, expected in AC_FF.items():
+        found = float(table[tables.QUANTITIES.index(name)].flat[0]) * 1e15
+        print(f"  {name}: combined {found:.4f} fF, ac {expected:.4f} fF")
+        assert found == pytest.approx(expected, rel=0.01), name
+
+
 def shift_drain(names, columns):
     columns[1] = columns[1] + 0.05
 
@@ -173,8 +196,8 @@ def test_noise_file(tmp_path, case):
     write_raw(tmp_path / "noise.raw", names, np.array(columns).T)
     if case == "good":
         noise = tables.read_noise(tmp_path / "noise.raw", TINY)
-        assert noise[0].flat[0] == pytest.approx(4e-24)
-        assert noise[1].flat[0] == pytest.approx(1e-24)
+        assert noise[0].flat[0] * 1e24 == pytest.approx(4.0)
+        assert noise[1].flat[0] * 1e24 == pytest.approx(1.0)
     else:
         with pytest.raises(tables.TablesError):
             tables.read_noise(tmp_path / "noise.raw", TINY)
@@ -289,14 +312,14 @@ def test_grid_point_returns_the_stored_value(synthetic):
     expected = model(0.9, 0.9, 0.0, 0.5, 0, 27.0, "tt")
     for name in ("id", "gm", "cgg", "vdsat"):
         value = synthetic.look("nfet_a", name, l=0.5, vds=0.9, vgs=0.9)
-        assert value == pytest.approx(expected[name], rel=1e-6)
+        assert value == pytest.approx(expected[name], rel=1e-6, abs=0)
 
 
 def test_weak_inversion_between_grid_points(synthetic):
     print("ID between grid points in weak inversion, where it is exponential in VGS")
     for vgs in (0.3125, 0.4437):
         value = synthetic.look("nfet_a", "id", l=1.0, vds=1.2, vgs=vgs)
-        assert value == pytest.approx(model(vgs, 1.2, 0.0, 1.0, 0, 27.0, "tt")["id"], rel=1e-3)
+        assert value == pytest.approx(model(vgs, 1.2, 0.0, 1.0, 0, 27.0, "tt")["id"], rel=1e-3, abs=0)
 
 
 @pytest.mark.parametrize("device", ["nfet_a", "pfet_b"])
@@ -372,9 +395,10 @@ def test_gm_id_search_starts_at_the_greatest_value(synthetic, rising):
 def test_length_and_temperature_blend_linearly(synthetic):
     print("midway in L and in temperature, a VGS lookup is the mean of the two neighbours")
     ends = [synthetic.look("nfet_a", "gm", l=length, vds=0.9, vgs=1.0) for length in (0.5, 1.0)]
-    assert synthetic.look("nfet_a", "gm", l=0.75, vds=0.9, vgs=1.0) == pytest.approx(sum(ends) / 2, rel=1e-9)
+    assert synthetic.look("nfet_a", "gm", l=0.75, vds=0.9, vgs=1.0) == pytest.approx(sum(ends) / 2, rel=1e-9, abs=0)
     ends = [synthetic.look("nfet_a", "id", l=0.5, vds=0.9, vgs=1.0, temp=value) for value in (27, 125)]
-    assert synthetic.look("nfet_a", "id", l=0.5, vds=0.9, vgs=1.0, temp=76) == pytest.approx(sum(ends) / 2, rel=1e-9)
+    assert synthetic.look("nfet_a", "id", l=0.5, vds=0.9, vgs=1.0, temp=76) == pytest.approx(
+        sum(ends) / 2, rel=1e-9, abs=0)
 
 
 @pytest.mark.parametrize("arguments, message", [
@@ -398,7 +422,7 @@ def test_outside_the_grid_fails(synthetic, arguments, message):
 def test_grid_edges_pass(synthetic):
     print("the last grid values on each axis are inside the table")
     top = synthetic.look("nfet_a", "gm", l=1.0, vds=1.8, vsb=0.5, vgs=1.8, temp=125, corner="ss")
-    assert top == pytest.approx(model(1.8, 1.8, 0.5, 1.0, 0, 125.0, "ss")["gm"], rel=1e-6)
+    assert top == pytest.approx(model(1.8, 1.8, 0.5, 1.0, 0, 125.0, "ss")["gm"], rel=1e-6, abs=0)
     assert synthetic.look("nfet_a", "vth", l=0.5, vds=0.0, vsb=0.0, vgs=0.0, temp=27) == pytest.approx(0.6)
 
 
@@ -423,7 +447,8 @@ def test_ratios_and_derived_figures(synthetic):
         values["gm"] / values["gds"], rel=1e-5)
     assert synthetic.look("nfet_a", "ft", l=0.5, vds=0.9, vgs=1.1) == pytest.approx(
         values["gm"] / (2 * math.pi * values["cgg"]), rel=1e-5)
-    assert synthetic.look("nfet_a", "id/w", l=0.5, vds=0.9, vgs=1.1) == pytest.approx(values["id"] / 2.0, rel=1e-5)
+    assert synthetic.look("nfet_a", "id/w", l=0.5, vds=0.9, vgs=1.1) == pytest.approx(
+        values["id"] / 2.0, rel=1e-5, abs=0)
 
 
 @pytest.mark.parametrize("target", [8.0, 13.0])
@@ -434,8 +459,8 @@ def test_noise_lookup(synthetic, target):
     assert synthetic.look("nfet_a", "svg_flicker", **arguments) == pytest.approx(FLICKER, rel=1e-6)
     gm = synthetic.look("nfet_a", "gm", vds=0.9, **arguments)
     assert synthetic.look("nfet_a", "sid_thermal", **arguments) == pytest.approx(
-        4 * BOLTZMANN * 398.15 * GAMMA * gm, rel=1e-6)
-    assert synthetic.look("nfet_a", "sid_flicker", **arguments) == pytest.approx(FLICKER * gm ** 2, rel=1e-6)
+        4 * BOLTZMANN * 398.15 * GAMMA * gm, rel=1e-6, abs=0)
+    assert synthetic.look("nfet_a", "sid_flicker", **arguments) == pytest.approx(FLICKER * gm ** 2, rel=1e-6, abs=0)
 
 
 def test_noise_takes_no_vds(synthetic):
@@ -529,6 +554,78 @@ def test_cache_key_follows_the_model_files_and_the_settings(tmp_path, monkeypatc
     assert tables.key_of(tables.settings_of("sky130A", family)) != first
     changed = dataclasses.replace(family, noise_vds=1.6)
     assert tables.key_of(tables.settings_of("sky130A", changed)) != tables.key_of(tables.settings_of("sky130A", family))
+
+
+SWEEP_CHANGES = {
+    "a sign in combine": ('-raw["cgd"] + raw["cgdo"]', '-raw["cgd"] - raw["cgdo"]'),
+    "a saved parameter": ('"cgdo", "capbd")', '"cgdo", "capbs")'),
+    "the grid of Family.axis": ("return np.round(start + step * np.arange(count), 9)",
+                                "return np.round(start + step * np.arange(count), 6)"),
+    "a line of the deck": ('"Rin in 0 1 noisy=0"', '"Rin in 0 10 noisy=0"'),
+    "the noise parser": ("vectors[base].real ** 2", "vectors[base].real"),
+}
+OTHER_CHANGES = {
+    "a comment": ("# Read the sweeps and noise points", "# Read every sweep and noise point"),
+    "a docstring": ('"""Run one corner in its own folder', '"""Run a corner in its own folder'),
+    "the layout": ("    return np.stack([\n        np.abs(raw[\"id\"]),", "    return np.stack([np.abs(raw[\"id\"]),"),
+    "the help of the command": ('help="PDK variant (default sky130A)"', 'help="PDK variant"'),
+}
+
+
+def test_sweep_code_follows_the_code_that_computes_a_table():
+    print("the code hash of tables.py changes with the sweep's code and with nothing else")
+    text = Path(tables.__file__).read_text()
+    first = tables.sweep_code(text)
+    assert tables.sweep_code(text) == first == tables.own_code()
+    for what, (old, new) in {**SWEEP_CHANGES, **OTHER_CHANGES}.items():
+        assert text.count(old) == 1, f"{what}: '{old}' is not in tables.py once"
+        changed = tables.sweep_code(text.replace(old, new))
+        print(f"  {what}: {'same hash' if changed == first else 'new hash'}")
+        assert (changed != first) == (what in SWEEP_CHANGES), what
+
+
+def test_cache_key_follows_the_sweep_code(tmp_path, monkeypatch):
+    print("the key holds the code hash, so a change of the sweep's code gives a new key and a new folder")
+    family = tables.FAMILIES["01v8"]
+    monkeypatch.setenv("JELSA_CACHE", str(tmp_path / "cache"))
+    settings = tables.settings_of("sky130A", family)
+    assert settings["code"] == tables.own_code()
+    key = tables.key_of(settings)
+    assert tables.key_of(tables.settings_of("sky130A", family)) == key
+    old, new = SWEEP_CHANGES["a sign in combine"]
+    changed = tables.sweep_code(Path(tables.__file__).read_text().replace(old, new))
+    monkeypatch.setattr(tables, "own_code", lambda: changed)
+    other = tables.settings_of("sky130A", family)
+    assert tables.key_of(other) != key
+    assert tables.table_folder(other, tables.key_of(other)).parent == tables.table_folder(settings, key).parent
+
+
+def test_old_cache_entry_is_not_served_after_a_code_change(tmp_path, monkeypatch):
+    print("a copy of the package loads the table cached under its key, and sweeps again once its combine changes")
+    cache = tmp_path / "cache"
+    monkeypatch.setenv("JELSA_CACHE", str(cache))
+    settings = tables.settings_of("sky130A", tables.FAMILIES["01v8"])
+    make_table(tables.table_folder(settings, tables.key_of(settings)))
+    cached = left_in(cache)
+
+    # Run a copy of the package, with an ngspice that fails on any sweep
+    copied = tmp_path / "src"
+    shutil.copytree(ROOT / "src" / "jelsa", copied / "jelsa", ignore=shutil.ignore_patterns("__pycache__"))
+    env = environment(cache, PYTHONPATH=str(copied),
+                      PATH=fake_ngspice(tmp_path / "bin", 'echo "Error: a sweep was started"\nexit 1'))
+    result = run_jelsa("tables", "--devices", "01v8", "--jobs", "1", env=env)
+    print(" ", result.stdout.strip().split("\n")[0])
+    assert result.returncode == 0 and "cached in" in result.stdout, result.stdout + result.stderr
+
+    # Change the sign of Cgd in the copy
+    source = copied / "jelsa" / "tables.py"
+    old, new = SWEEP_CHANGES["a sign in combine"]
+    source.write_text(source.read_text().replace(old, new))
+    result = run_jelsa("tables", "--devices", "01v8", "--jobs", "1", env=env)
+    print(" ", result.stdout.strip().split("\n")[0])
+    assert result.returncode == 2, result.stdout + result.stderr
+    assert "sweeping" in result.stdout and "a sweep was started" in result.stderr
+    assert left_in(cache) == cached
 
 
 # Command line
@@ -649,30 +746,59 @@ def built_table(family):
 
 
 def operating_point(tmp_path, device, corner, temperature, vgs, vds, vsb, length):
-    """One device at one bias through its own deck, with the models loaded here and not by the table code."""
+    """One device at one bias through its own deck, with the models loaded here and not by the table code.
+
+    Besides the device's own figures, this returns the capacitances that an AC run measures at each
+    terminal (in F) and the drain noise at 1 GHz of a .noise run (in A^2/Hz).
+    """
     folder = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "combined" / "continuous"
     sign = -1 if device.startswith("pfet") else 1
     name = f"@m.x1.msky130_fd_pr__{device}"
+    noise = f"onoise.m.x1.msky130_fd_pr__{device}"
     parameters = ("id", "gm", "gds", "cgg", "cgso", "cgdo")
     lines = ["* single operating point",
              ".param mc_mm_switch=0 mc_pr_switch=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1",
              f".include {folder}/parameters_fet_{corner}.spice", f".include {folder}/parameters_res_nom.spice",
              f".include {folder}/parameters_cap_nom.spice", f".include {folder}/models_global.spice",
              f".include {folder}/models_fet.spice", f".temp {temperature}",
-             f"Vg g 0 {sign * vgs:.9f}", f"Vd d 0 {sign * vds}", f"Vb b 0 {-sign * vsb}",
-             f"X1 d g 0 b sky130_fd_pr__{device} L={length} W=2 nf=1 ad=0.58 as=0.58",
-             ".control", "op", *(f"print {name}[{parameter}]" for parameter in parameters), ".endc", ".end"]
+             f"Vg g 0 {sign * vgs:.9f}", f"Vd d 0 {sign * vds}", "Vs s 0 0", f"Vb b 0 {-sign * vsb}",
+             "Va d a 0", "H1 o 0 Va 1", "Vin in 0 dc 0 ac 1", "Rin in 0 1 noisy=0",
+             f"X1 a g s b sky130_fd_pr__{device} L={length} W=2 nf=1 ad=0.58 as=0.58",
+             ".control", "op", *(f"print {name}[{parameter}]" for parameter in parameters),
+             "noise v(o) Vin dec 1 1e9 1e9 1", "setplot noise1", f"print {noise} {noise}.1overf"]
+
+    # Drive one terminal at a time with 1 V at 1 MHz and print the reactive currents
+    for terminal, currents in (("g", "g"), ("d", "gd"), ("s", "g")):
+        lines += [f"alter v{terminal} ac=1", "ac lin 1 1e6 1e6",
+                  *(f"let {current}_from_{terminal} = imag(i(v{current}))" for current in currents),
+                  "print " + " ".join(f"{current}_from_{terminal}" for current in currents),
+                  f"alter v{terminal} ac=0"]
+    lines += [".endc", ".end"]
+
     tmp_path.mkdir(parents=True, exist_ok=True)
     (tmp_path / ".spiceinit").write_text("set num_threads=1\nset ngbehavior=hsa\nset ng_nomodcheck\n")
     (tmp_path / "op.sp").write_text("\n".join(lines) + "\n")
     done = subprocess.run(["ngspice", "-b", "op.sp"], cwd=tmp_path, capture_output=True, text=True,
                           stdin=subprocess.DEVNULL)
     assert done.returncode == 0, done.stdout[-2000:]
+
+    def printed(vector):
+        found = re.search(rf"^{re.escape(vector)}\s*=\s*(\S+)", done.stdout, re.M)
+        assert found, f"{vector} is not printed: {done.stdout[-1500:]}"
+        return float(found[1])
+
     values = {}
     for parameter in parameters:
-        found = re.search(rf"{re.escape(name)}\[{parameter}\]\s*=\s*(\S+)", done.stdout)
-        assert found, f"{parameter} is not printed: {done.stdout[-1500:]}"
-        values[parameter] = abs(float(found[1])) if parameter in ("id", "gm", "gds") else float(found[1])
+        value = printed(f"{name}[{parameter}]")
+        values[parameter] = abs(value) if parameter in ("id", "gm", "gds") else value
+
+    # Capacitances from the reactive currents, which ngspice counts positive into a source's + node
+    omega = 2 * math.pi * 1e6
+    values["ac_cgg"] = -printed("g_from_g") / omega
+    values["ac_cgs"] = printed("g_from_s") / omega
+    values["ac_cgd"] = printed("g_from_d") / omega
+    values["ac_cdd"] = -printed("d_from_d") / omega
+    values["sid_thermal"] = printed(noise) ** 2 - printed(f"{noise}.1overf") ** 2
     return values
 
 
@@ -701,6 +827,66 @@ def test_table_matches_single_operating_points(tmp_path, family, device, corner,
         assert value == pytest.approx(expected, rel=0.01), name
 
 
+def bias_id(bias):
+    return "-".join(f"{name}{value:g}" for name, value in bias.items())
+
+
+CAPACITANCE_POINTS = [
+    *((family, device, corner, temperature, length, vds, vsb, dict(gm_id=target))
+      for family, device, corner, temperature, length, vds, vsb, target in POINTS),
+    ("g5v0d10v5", "nfet_g5v0d10v5", "tt", 27, 1.0, 1.5, 0.0, dict(vgs=1.2)),
+]
+
+
+@pytest.mark.parametrize("family, device, corner, temperature, length, vds, vsb, bias", CAPACITANCE_POINTS,
+                         ids=[f"{point[1]}-{point[2]}-{point[3]}-{bias_id(point[7])}" for point in CAPACITANCE_POINTS])
+def test_capacitances_match_single_operating_points(tmp_path, family, device, corner, temperature, length, vds, vsb,
+                                                    bias):
+    print(f"{device} at {corner} {temperature} degC, L {length} um, VDS {vds} V, {bias}: "
+          "table capacitances against an AC run of one ngspice op, in fF")
+    table = built_table(family)
+    where = dict(l=length, vds=vds, vsb=vsb, corner=corner, temp=temperature, **bias)
+    vgs = table.look(device, "vgs", **where)
+    values = operating_point(tmp_path, device, corner, temperature, vgs, vds, vsb, length)
+    for name in ("cgg", "cgs", "cgd", "cdd"):
+        expected = table.look(device, name, **where) * 1e15
+        found = values[f"ac_{name}"] * 1e15
+        print(f"  {name}: table {expected:.4f} fF, ac {found:.4f} fF")
+        assert expected == pytest.approx(found, rel=0.02), name
+
+
+NOISE_CHECKS = [
+    ("g5v0d10v5", "nfet_g5v0d10v5", "tt", 27, 1.0, 0.0, dict(vgs=1.2)),
+    ("g5v0d10v5", "pfet_g5v0d10v5", "ss", 125, 1.0, 0.5, dict(vgs=1.5)),
+    ("01v8", "nfet_01v8", "ff", -40, 0.5, 0.0, dict(vgs=0.6)),
+    # Listed miss: between noise points the lookup interpolates gamma linearly in VGS, which reads 3.0 % low here
+    pytest.param("g5v0d10v5", "nfet_g5v0d10v5", "ff", -40, 0.5, 0.0, dict(gm_id=10.0),
+                 marks=pytest.mark.xfail(strict=True, reason="listed miss: gamma interpolated linearly in VGS "
+                                                             "between noise points reads 3.0 % low near threshold")),
+    ("g5v0d10v5", "pfet_g5v0d10v5", "ss", 125, 2.0, 0.5, dict(gm_id=15.0)),
+    ("g5v0d10v5", "pfet_g5v0d10v5", "tt", 27, 4.0, 0.0, dict(gm_id=5.0)),
+    ("01v8", "nfet_01v8", "tt", 27, 0.15, 0.0, dict(gm_id=14.0)),
+]
+
+
+@pytest.mark.parametrize("family, device, corner, temperature, length, vsb, bias", NOISE_CHECKS,
+                         ids=[f"{point[1]}-{point[2]}-{point[3]}-{bias_id(point[6])}"
+                              for point in (getattr(entry, "values", entry) for entry in NOISE_CHECKS)])
+def test_thermal_noise_matches_a_single_noise_run(tmp_path, family, device, corner, temperature, length, vsb, bias):
+    print(f"{device} at {corner} {temperature} degC, L {length} um, VSB {vsb} V, {bias}: "
+          "sid_thermal against the drain noise of one ngspice .noise run at 1 GHz")
+    table = built_table(family)
+    where = dict(l=length, vsb=vsb, corner=corner, temp=temperature, **bias)
+    vds = table.family.noise_vds
+    vgs = table.look(device, "vgs", vds=vds, **where)
+    values = operating_point(tmp_path, device, corner, temperature, vgs, vds, vsb, length)
+    expected = table.look(device, "sid_thermal", **where) * 1e24
+    found = values["sid_thermal"] * 1e24
+    print(f"  VGS {vgs:.4f} V: table {expected:.4f} pA^2/Hz ({math.sqrt(abs(expected)):.4f} pA/sqrt(Hz)), "
+          f".noise {found:.4f} pA^2/Hz ({math.sqrt(found):.4f} pA/sqrt(Hz))")
+    assert expected == pytest.approx(found, rel=0.03)
+
+
 @pytest.mark.parametrize("device, target", [("nfet_g5v0d10v5", 5.0), ("pfet_g5v0d10v5", 5.0)])
 def test_thermal_noise_against_the_model_formula(device, target):
     print(f"{device}: thermal drain noise at L 4 um and gm/ID {target} against the kit's holistic noise formula")
@@ -721,8 +907,9 @@ def test_thermal_noise_against_the_model_formula(device, target):
     # BSIM4 tnoiMod 1 at a long channel, with VDSeff taken as VDSAT in saturation
     hand = 4 * BOLTZMANN * 300.15 * ((beta * (gm + gmb) + gds) ** 2 - (theta * (gm + gmb + gds)) ** 2) * vdsat / current
     found = table.look(device, "sid_thermal", **where)
-    print(f"  table {found:.4g} A^2/Hz, hand {hand:.4g} A^2/Hz, 4kT(2/3)gm {4 * BOLTZMANN * 300.15 * 2 / 3 * gm:.4g}")
-    assert found == pytest.approx(hand, rel=0.15)
+    print(f"  table {found * 1e24:.4g} pA^2/Hz, hand {hand * 1e24:.4g} pA^2/Hz, "
+          f"4kT(2/3)gm {4 * BOLTZMANN * 300.15 * 2 / 3 * gm * 1e24:.4g} pA^2/Hz")
+    assert found * 1e24 == pytest.approx(hand * 1e24, rel=0.15)
 
 
 @pytest.mark.parametrize("family", ["g5v0d10v5", "01v8"])

@@ -2,6 +2,7 @@ v {xschem version=3.4.5 file_version=1.2}
 K {type=subcircuit
 format="@name @pinlist @symname"
 template="name=x1"
+generator="xschem/gen_comparator.py writes this symbol; edit the generator, not this file"
 }
 B 4 -60 -20 60 100 {}
 T {@symname} -40 -40 0 0 0.3 0.3 {}

@@ -143,7 +143,8 @@ def symbol():
     others = [port for port in PORTS if port not in inputs]
     height = 20 * max(len(inputs), len(others)) + 20
     lines = ["v {xschem version=3.4.5 file_version=1.2}",
-             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n}',
+             'K {type=subcircuit\nformat="@name @pinlist @symname"\ntemplate="name=x1"\n'
+             'generator="xschem/gen_comparator.py writes this symbol; edit the generator, not this file"\n}',
              f"B 4 -60 -20 60 {height - 20} {{}}",
              "T {@symname} -40 -40 0 0 0.3 0.3 {}",
              "T {@name} -40 -60 0 0 0.2 0.2 {}"]

@@ -69,6 +69,13 @@ def enclosing_hole(ring, inner):
     return False
 
 
+def ring_fault(name, ring, where, inner_name):
+    state = "open"
+    if any(polygon.holes() for polygon in ring.each()):
+        state = f"closed but short of the {inner_name}"
+    return f"{name} ring {state}: {ring.count()} piece(s) {where}, no hole encloses the {inner_name}"
+
+
 def check(path, cell_name):
     layout, cell = load_cell(path, cell_name)
     dbu = layout.dbu
@@ -115,8 +122,7 @@ def check(path, cell_name):
     if ntap.is_empty():
         raise CheckFailed("no n-tap in the pair well")
     if not enclosing_hole(ntap, gates):
-        raise CheckFailed(f"n-tap ring open: {ntap.count()} piece(s) in the pair well, "
-                          "no hole encloses the pair gates")
+        raise CheckFailed(ring_fault("n-tap", ntap, "in the pair well", "pair gates"))
     progress(f"n-tap ring closed around the gates ({ntap.count()} piece(s))")
 
     # check the p-tap ring
@@ -124,8 +130,7 @@ def check(path, cell_name):
     if ptap.is_empty():
         raise CheckFailed("no p-tap outside the n-well")
     if not enclosing_hole(ptap, well):
-        raise CheckFailed(f"p-tap ring open: {ptap.count()} piece(s) outside the n-well, "
-                          "no hole encloses the pair well")
+        raise CheckFailed(ring_fault("p-tap", ptap, "outside the n-well", "pair well"))
     progress("p-tap ring closed around the pair well")
 
     return f"{cell_name}: {gates.count()} gates inside a closed n-tap ring, well inside a closed p-tap ring"

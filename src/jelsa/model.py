@@ -241,8 +241,10 @@ def read_netlist(path, sizing, cell="dac", sides=SIDES, parameters=None):
         letter = words[0][0].lower()
         if letter == "r":
             ohms = spice_number(words[3]) if len(words) >= 4 else None
-            if ohms is None or ohms < 0:
+            if ohms is None or not math.isfinite(ohms):
                 raise ModelError(f"{path}:{number}: can't read resistor {' '.join(words)[:60]!r}")
+            if ohms < 0:
+                raise ModelError(f"{path}:{number}: resistor {words[0]} has the negative value {words[3]}")
             if ohms < WIRE_OHMS:
                 nets.join(words[1], words[2])
         elif letter == "c":

@@ -8,6 +8,7 @@ import sys
 from pathlib import Path
 
 import numpy
+from scipy import optimize, stats
 
 from jelsa.benchpost import crossings, first_crossing
 
@@ -20,13 +21,20 @@ class FitError(Exception):
     pass
 
 
-def cumulative(z):
-    return 0.5 * (1 + numpy.frompyfunc(math.erf, 1, 1)(z / math.sqrt(2)).astype(float))
+def negative_log_likelihood(point, levels, ones, totals):
+    """The probit model's negative log-likelihood and its gradient in the trip point and the log of sigma."""
+    trip, log_sigma = point
 
-
-def negative_log_likelihood(levels, ones, totals, trip, sigma):
-    probability = numpy.clip(cumulative((levels[:, None, None] - trip) / sigma), 1e-300, 1 - 1e-16)
-    return -(ones[:, None, None] * numpy.log(probability) + (totals - ones)[:, None, None] * numpy.log1p(-probability)).sum(axis=0)
+    # Give the line search an infinite cost where it steps so far that the tails overflow
+    with numpy.errstate(all="ignore"):
+        z = (levels - trip) / math.exp(min(log_sigma, 700))
+        below, above, density = stats.norm.logcdf(z), stats.norm.logsf(z), stats.norm.logpdf(z)
+        slope = ones * numpy.exp(density - below) - (totals - ones) * numpy.exp(density - above)
+        gradient = numpy.array([(slope / math.exp(log_sigma)).sum(), (slope * z).sum()])
+        cost = -(ones * below + (totals - ones) * above).sum()
+    if not (math.isfinite(cost) and numpy.all(numpy.isfinite(gradient))):
+        return math.inf, numpy.zeros(2)
+    return cost, gradient
 
 
 def fit(levels, ones, totals):
@@ -41,22 +49,17 @@ def fit(levels, ones, totals):
     fractions = ones / totals
     if numpy.all(fractions == fractions[0]) or not numpy.any((fractions > 0) & (fractions < 1)):
         raise FitError("no level gave both decisions, so the noise is undecided")
-    span = levels.max() - levels.min()
+    centre, span = levels.mean(), levels.max() - levels.min()
 
-    # Search a grid of trip points and sigmas, then narrow it round the best point 16 times, to a step near 1e-11
-    trip_low, trip_high = levels.min() - span, levels.max() + span
-    log_low, log_high = math.log(span / 1000), math.log(span * 10)
-    for _ in range(16):
-        trips = numpy.linspace(trip_low, trip_high, 41)
-        sigmas = numpy.exp(numpy.linspace(log_low, log_high, 41))
-        cost = negative_log_likelihood(levels, ones, totals, trips[:, None], sigmas[None, :])
-        row, column = numpy.unravel_index(numpy.argmin(cost), cost.shape)
-        trip_step, log_step = (trip_high - trip_low) / 10, (log_high - log_low) / 10
-        trip_low, trip_high = trips[row] - trip_step, trips[row] + trip_step
-        log_low, log_high = math.log(sigmas[column]) - log_step, math.log(sigmas[column]) + log_step
-    trip, sigma = float(trips[row]), float(sigmas[column])
+    # Maximise the likelihood in units of the span, from sigma at half of it
+    result = optimize.minimize(negative_log_likelihood, [0.0, math.log(0.5)], args=((levels - centre) / span, ones, totals),
+                               jac=True, method="BFGS", options={"gtol": 1e-8, "maxiter": 400})
+    trip, sigma = float(centre + result.x[0] * span), float(math.exp(result.x[1]) * span)
     if sigma > 5 * span or sigma < span / 500:
         raise FitError(f"the fitted sigma {sigma:.3g} V lies outside what the levels can resolve")
+    # Take the optimum by its gradient, since BFGS can stop on rounding once the gradient is at that level
+    if not numpy.abs(result.jac).max() <= 1e-6 * totals.sum():
+        raise FitError(f"the probit fit did not converge: {result.message}")
     return trip, sigma
 
 

@@ -205,8 +205,15 @@ def piece_names(rc, names):
     # Check that the resistors hold each net together
     group = {node: node for nodes in pieces.values() for node in nodes}
 
+    # Bound the search by the node count, which no path in the forest can exceed
+    limit = len(group)
+
     def root(node):
+        start, steps = node, 0
         while group[node] != node:
+            steps += 1
+            if steps > limit:
+                raise MergeError(f"{rc.path}: node {start} found no root within {limit} steps, the number of nodes")
             group[node] = group[group[node]]
             node = group[node]
         return node

@@ -154,7 +154,12 @@ class Classes:
         self.parent = {}
 
     def root(self, node):
+        start, steps = node, 0
         while self.parent.get(node, node) != node:
+            steps += 1
+            if steps > len(self.parent):
+                raise ReduceError(f"piece {start} found no root within {len(self.parent)} steps, "
+                                  f"the number of joined pieces")
             node = self.parent[node]
         return node
 
@@ -246,7 +251,14 @@ def eliminate(resistors, protected):
         adjacent[first][second] = adjacent[first].get(second, 0.0) + conductance
         adjacent[second][first] = adjacent[second].get(first, 0.0) + conductance
     free = {node for node in adjacent if node not in protected}
+
+    # Bound the loop by the free node count, since each step removes one node
+    limit, steps = len(free), 0
     while free:
+        steps += 1
+        if steps > limit:
+            raise ReduceError(f"node elimination stopped after {limit} steps, the number of free nodes, "
+                              f"with {len(free)} left")
         node = min(free, key=lambda name: (len(adjacent[name]), name))
         free.discard(node)
         neighbours = adjacent.pop(node)

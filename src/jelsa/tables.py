@@ -1,7 +1,10 @@
 # gm/ID tables
 
 import argparse
+import ast
+import copy
 import dataclasses
+import functools
 import hashlib
 import json
 import mmap
@@ -158,7 +161,58 @@ def settings_of(kit, family, corners=CORNERS, temperatures=TEMPERATURES):
         "options": OPTIONS,
         "models": dict(sorted(models.items())),
         "ngspice": ngspice_version(),
+        "code": own_code(),
     }
+
+
+def sweep_code(text):
+    """A hash of the code in a text of this module that computes a table.
+
+    The sweep's entry point build, the class Family and every module-level definition that they
+    name, directly or through each other, are hashed as syntax trees, so comments, docstrings and
+    layout do not count.
+    """
+    # Index the module-level definitions by name
+    definitions = {}
+    for node in ast.parse(text).body:
+        if isinstance(node, (ast.FunctionDef, ast.ClassDef)):
+            definitions[node.name] = node
+        elif isinstance(node, (ast.Assign, ast.AnnAssign)):
+            for target in (node.targets if isinstance(node, ast.Assign) else [node.target]):
+                if isinstance(target, ast.Name):
+                    definitions[target.id] = node
+
+    # Follow the names from the sweep's entry point
+    wanted, found = ["build", "Family"], set()
+    while wanted:
+        name = wanted.pop()
+        if name in definitions and name not in found:
+            found.add(name)
+            wanted += [node.id for node in ast.walk(definitions[name]) if isinstance(node, ast.Name)]
+    if not {"build", "Family"} <= found:
+        raise TablesError("the sweep's code has no build or Family")
+
+    # Hash each definition with its name, in name order
+    digest = hashlib.sha256()
+    for name in sorted(found):
+        digest.update(f"{name}\n{ast.dump(_without_docstrings(definitions[name]))}\n".encode())
+    return digest.hexdigest()
+
+
+def _without_docstrings(node):
+    node = copy.deepcopy(node)
+    for inner in ast.walk(node):
+        if isinstance(inner, (ast.FunctionDef, ast.AsyncFunctionDef, ast.ClassDef)):
+            body = inner.body
+            if body and isinstance(body[0], ast.Expr) and isinstance(body[0].value, ast.Constant) \
+                    and isinstance(body[0].value.value, str):
+                inner.body = body[1:] or [ast.Pass()]
+    return node
+
+
+@functools.cache
+def own_code():
+    return sweep_code(Path(__file__).read_text())
 
 
 def key_of(settings):

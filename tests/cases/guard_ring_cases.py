@@ -23,6 +23,16 @@ LATCH_DEVICE = (44.0, 4.0, 48.0, 10.0)
 THICK_OXIDE = (-6.0, -6.0, 26.0, 20.0)
 LABEL_POINTS = {"inside": (10.0, 7.0), "outside": (22.0, 7.0), "other_well": (35.0, 7.0)}
 
+# Rings and well spurs of the enclosure cases
+LEFT_GATE_RING = (2.5, 2.0, 10.0, 12.0)
+TIGHT_PTAP_OUTER = (-4.0, -4.0, 20.5, 14.5)
+SIDE_SPUR = (20.0, 6.0, 28.0, 8.0)
+
+# The corner spur starts exactly at the inner corner of the tight p-tap ring. Only the ring's
+# corner square is lost to the n-well, so its two sides still meet at a point and the p-tap
+# keeps a hole that holds the gates but not the spur.
+CORNER_SPUR = (20.0, 14.0, 26.0, 20.0)
+
 
 def region(*boxes):
     result = db.Region()
@@ -66,9 +76,11 @@ def pfet_cell(layout, gates):
 
 
 def write_case(path, ntap="closed", ptap="closed", gap=0.005, label="inside",
-               gates=2, hvi=THICK_OXIDE, omit=(), cell_name="comparator"):
-    """ntap is closed, pieces, gap or none; ptap is closed or broken; label is a
-    LABEL_POINTS key, twice or none; omit lists layer names left out of the top cell."""
+               gates=2, hvi=THICK_OXIDE, omit=(), cell_name="comparator",
+               ntap_outer=NTAP_OUTER, ptap_outer=PTAP_OUTER, well_spur=None):
+    """ntap is closed, pieces, gap, pplus or none; ptap is closed or broken; label is a
+    LABEL_POINTS key, twice or none; omit lists layer names left out of the top cell;
+    well_spur is a box of n-well joined to the pair well."""
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(cell_name)
@@ -76,27 +88,31 @@ def write_case(path, ntap="closed", ptap="closed", gap=0.005, label="inside",
 
     # draw the wells, thick oxide, the pair and one latch device
     shapes["nwell"] += region(PAIR_WELL, OTHER_WELL)
+    if well_spur:
+        shapes["nwell"] += region(well_spur)
     shapes["hvi"] += region(hvi)
     shapes["diff"] += region(LATCH_DEVICE)
     shapes["nsdm"] += region(LATCH_DEVICE)
     top.insert(db.CellInstArray(pfet_cell(layout, gates).cell_index(), db.Trans()))
 
     # draw the n-tap ring
-    if ntap == "closed":
-        shapes["tap"] += ring(NTAP_OUTER, RING_WIDTH)
+    if ntap in ("closed", "pplus"):
+        shapes["tap"] += ring(ntap_outer, RING_WIDTH)
     elif ntap in ("pieces", "gap"):
         opening = gap if ntap == "gap" else 0.0
-        for piece in ring_pieces(NTAP_OUTER, RING_WIDTH, opening):
+        for piece in ring_pieces(ntap_outer, RING_WIDTH, opening):
             shapes["tap"] += region(piece)
-    if ntap != "none":
-        shapes["nsdm"] += bloated(NTAP_OUTER, RING_WIDTH, IMPLANT_MARGIN)
+    if ntap == "pplus":
+        shapes["psdm"] += bloated(ntap_outer, RING_WIDTH, IMPLANT_MARGIN)
+    elif ntap != "none":
+        shapes["nsdm"] += bloated(ntap_outer, RING_WIDTH, IMPLANT_MARGIN)
 
     # draw the p-tap ring
-    ptap_shape = ring(PTAP_OUTER, RING_WIDTH)
+    ptap_shape = ring(ptap_outer, RING_WIDTH)
     if ptap == "broken":
         ptap_shape -= region((10.0, -4.5, 10.5, -3.0))
     shapes["tap"] += ptap_shape
-    shapes["psdm"] += bloated(PTAP_OUTER, RING_WIDTH, IMPLANT_MARGIN)
+    shapes["psdm"] += bloated(ptap_outer, RING_WIDTH, IMPLANT_MARGIN)
 
     # write layers and label
     for name, shape in shapes.items():

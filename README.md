@@ -8,7 +8,7 @@ The comparator cell is drawn, passes DRC, LVS and extraction, and meets its nois
 
 ## Comparator figures
 
-These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) on the reduced rc netlist (see Comparator extraction). The rows of comparator_noise and comparator_sampling come from `signoff sim signoff/adc_core.toml comparator_noise` and `... comparator_sampling` at every corner in the working tree of the noise-proof issue, and the others from `signoff run signoff/adc_core.toml` in the working tree of the comparator-cost issue. Every comparator row is met but pair_input_cap, which stays on the pending list. The two prediction errors compare the runs with the predictions that `python3 -m jelsa.firstcut` wrote in the comparator-repair issue.
+These are the worst figures over the nine corners (and VDDA 3.0 V and 3.6 V where the row asks for both) on the reduced rc netlist (see Comparator extraction), from the `signoff run signoff/adc_core.toml` of `.ci/run` on a clean clone of commit 2e59d33 with an empty HOME. Every comparator row is met but pair_input_cap, which stays on the pending list, and the four faults are caught. The two prediction errors compare the run with the predictions that `python3 -m jelsa.firstcut` wrote at commit 517fc82.
 
 | row | worst | limit | where |
 | --- | --- | --- | --- |
@@ -36,7 +36,7 @@ make
 make test
 ```
 
-`make` builds the main flow with its defaults. It builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem, draws the Magic layout into build/gds and extracts and reduces the comparator with wire resistance (see Comparator extraction). `make test` builds the same targets first, then runs pytest, the Icarus testbench of the control (`make test-rtl`), the project's guard-ring check on the comparator GDS, the shaping check of the model on fixture weights (`make check-shaping`) and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
+`make` builds the main flow with its defaults. It first makes a Python environment under build/venv with the package and its test extra (numpy, pytest and klayout from PyPI), so that the command is `build/venv/bin/jelsa` (or `jelsa` once you activate the environment). It then builds the gm/ID tables (or loads them from the cache), writes the netlists from the xschem schematics into build/xschem, draws the Magic layout into build/gds and extracts and reduces the comparator with wire resistance (see Comparator extraction). `make test` builds the same targets first, then runs pytest, the Icarus testbench of the control (`make test-rtl`), the project's guard-ring check on the comparator GDS, the shaping check of the model on fixture weights (`make check-shaping`) and `signoff run` on both configurations (signoff/adc_core.toml and signoff/csa.toml).
 
 ## Comparator extraction
 
@@ -72,7 +72,7 @@ The table compares the full and reduced netlists at tt and the two extreme corne
 
 Against the tolerances of the comparison the reduction moves the decision time by at most 0.8 ps (0.05 ns allowed), the noise by 0.03 % (1 %), the memory by 1.7 uV (0.005 mV) and the latch start by 0.25 % (1 %). The trip points differ by 1.0 to 3.1 uV, about the resolution of the 2 uV search. The reduced netlist costs 2.0 to 2.6 times less per simulated microsecond at the same step. On the bench that CI runs, with its steps taken from the truncation error, the reduced netlist cost 12.6 to 17.2 CPU-s per simulated microsecond over the 21 decision-time runs of the `signoff run` that the Comparator figures come from, with eight runs sharing the cores.
 
-In the comparator-repair issue, wire resistance added about 0.1 ns to the decision time and 3 % to the noise against Magic's c netlist at these three corners.
+At commit 849ce5c, before the reduction, wire resistance added about 0.1 ns to the decision time and 3 % to the noise against Magic's c netlist at these three corners.
 
 ### Trip-point search
 
@@ -93,7 +93,7 @@ The static case runs the comparator at the control's timing, which the generator
 | input | a trrandom voltage held for 0.6013 ns, in series with INP | its density 2 sigma^2 Ts sinc^2(pi f Ts), weighted by the .noise gain shape, passes the .noise figure through the preamplifier |
 | each latch device (MPL1 and MPL2 of the latch input, MPL3, MPL4, MNL3 and MNL4 of the cross-coupled pairs) | a G source from source to drain, driven by a unit trrandom voltage held for 0.6013 ns | the kit's drain noise at 1 GHz of a replica device held at the latch bias where LEB falls through VDDA/4, with sigma set for the variance over the latch's integration window T (from that instant to LP at VDDA/2): S/(2T) = sigma^2 (1 - T/(3 Ts)) |
 
-Note that ngspice holds the first value of a trrandom current source for the whole run, so the latch sources are G sources (tests/test_trrandom.py shows both). Every source repeats under signoff's fixed seed: two runs of the bench at tt printed the same static figures. All corners draw the same noise sequence, so their fits are not independent samples. The cross-coupled devices are nearly off at the bias instant, and their sources come out under 1 nA against 56 nA for MPL1 at tt.
+Note that ngspice holds the first value of a trrandom current source for the whole run, so the latch sources are G sources (tests/test_trrandom.py shows both). Every source repeats under signoff's fixed seed. Two runs of the bench at tt on one build printed the same static figures to every digit, and a run on a clean clone's rebuilt layout printed the same static_ratio (0.926612), with the trip point 0.04 uV apart. All corners draw the same noise sequence, so their fits are not independent samples. The cross-coupled devices are nearly off at the bias instant, and their sources come out under 1 nA against 56 nA for MPL1 at tt.
 
 The bench comparator_source checks the input source by a second simulation. It holds the preamplifier in its .noise state, drives it with the source as the noise bench sizes it for 10 us, and reads the variance of the output back to the input. You run it with `signoff sim signoff/adc_core.toml comparator_source --corner tt`.
 
@@ -107,19 +107,19 @@ The bench comparator_source checks the input source by a second simulation. It h
 
 The latch therefore adds about 31 uV in quadrature at tt, some 3 % of the decision sigma, which the counts of 300 decisions can't resolve. The variant without latch sources ran `python3 -m jelsa.noisebench --latch-noise 0` in a copy of the tt run folder, and the latch-alone run a copy of the static deck with the input source set to zero and the .noise figure to 30 uV. The source check (comparator_source) cost 122 CPU-s.
 
-The table below gives the static case at every corner from the `signoff sim` run of the Comparator figures. The trip point is that of the search with the sources off, and the CPU time is that of the static case's ngspice run, with eight runs sharing the cores.
+The table below gives the static case at every corner from the CI run of the Comparator figures. The trip point is that of the search with the sources off, and the CPU time is that of the static case's ngspice run, with other work sharing the 8-core machine. A `signoff sim` run of the same benches before that commit, on a less loaded machine, took 171 to 215 CPU-s a corner and gave the same figures but for one decision at ff_cold.
 
 | corner | .noise figure, uV | trip point, uV | high decisions, low and high level (of 150) | decision sigma, uV | standard error | static_ratio | CPU-s | latch window, ns |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| tt | 143.3 | -710.4 | 5, 141 | 132.8 | 7.55 % | 0.927 | 196 | 0.211 |
-| ss_hot | 157.8 | -525.3 | 6, 143 | 144.5 | 7.47 % | 0.916 | 195 | 0.343 |
-| ss_cold | 127.1 | -318.1 | 5, 143 | 113.6 | 7.54 % | 0.894 | 198 | 0.362 |
-| ff_hot | 164.4 | -1322 | 8, 141 | 163.0 | 7.41 % | 0.991 | 198 | 0.143 |
-| ff_cold | 132.2 | -1012 | 6, 139 | 129.6 | 7.51 % | 0.981 | 189 | 0.127 |
-| sf_hot | 161.4 | -627.1 | 6, 139 | 158.3 | 7.51 % | 0.981 | 171 | 0.314 |
-| sf_cold | 130.5 | -385.0 | 10, 141 | 134.1 | 7.41 % | 1.028 | 215 | 0.316 |
-| fs_hot | 161.7 | -642.9 | 6, 143 | 148.0 | 7.47 % | 0.916 | 202 | 0.253 |
-| fs_cold | 129.5 | -401.9 | 6, 143 | 118.6 | 7.47 % | 0.916 | 193 | 0.261 |
+| tt | 143.3 | -710.4 | 5, 141 | 132.8 | 7.55 % | 0.927 | 249 | 0.211 |
+| ss_hot | 157.8 | -526.1 | 6, 143 | 144.5 | 7.47 % | 0.916 | 230 | 0.343 |
+| ss_cold | 127.1 | -318.1 | 5, 143 | 113.6 | 7.54 % | 0.894 | 242 | 0.362 |
+| ff_hot | 164.4 | -1323 | 8, 141 | 163.0 | 7.41 % | 0.991 | 253 | 0.143 |
+| ff_cold | 132.2 | -1012 | 6, 138 | 131.5 | 7.54 % | 0.995 | 263 | 0.127 |
+| sf_hot | 161.4 | -627.1 | 6, 139 | 158.3 | 7.51 % | 0.981 | 229 | 0.314 |
+| sf_cold | 130.5 | -384.9 | 10, 141 | 134.1 | 7.41 % | 1.028 | 248 | 0.316 |
+| fs_hot | 161.7 | -642.3 | 6, 143 | 148.0 | 7.47 % | 0.916 | 229 | 0.253 |
+| fs_cold | 129.5 | -402.0 | 6, 143 | 118.6 | 7.47 % | 0.916 | 215 | 0.261 |
 
 ## First-cut predictions
 
@@ -164,11 +164,11 @@ Each point holds ID, gm, gds, gmb, cgg, cgs, cgd, cdd, vth and vdsat of one fing
 
 Size devices in whole fingers of the table's width. The model bin follows W/nf, so six fingers draw exactly six times the table's current (test_fingers_scale_exactly), and every table length is a bin edge or lies inside one bin.
 
-The models are loaded by including the corner's continuous model files, as signoff's decks do (about 0.3 s a run), and not through `.lib` on the kit's combined sky130.lib.spice, which took 7.7 s a run here. The decks run with device bypass, and test_bypass_error holds its effect well inside the 1 % that the tables are tested to.
+The models are loaded by including the corner's continuous model files, as signoff's decks do (about 0.3 s of model loading a run), and not through `.lib` on the kit's combined sky130.lib.spice, which took 7.7 s a run here. The decks run with device bypass, and test_bypass_error holds its effect well inside the 1 % that the tables are tested to.
 
 ### Cache
 
-The tables are cached under `$JELSA_CACHE/tables`, or `~/.cache/jelsa/tables`, in a folder named by a key made of the model files' contents, the sweep settings, the deck options and the ngspice version. A changed model file gives a new key. A sweep writes into a staging folder and moves it into place in one rename once every corner has passed, so an interrupted or failed sweep leaves no table behind. A second call with the same key checks the checksums and loads the table in about 0.3 s. A corrupt cache file stops the command with a message. Remove the folder or run `jelsa tables --rebuild`. The g5v0d10v5 table takes about 305 MB and the 01v8 table about 26 MB.
+The tables are cached under `$JELSA_CACHE/tables`, or `~/.cache/jelsa/tables`, in a folder named by a key made of the model files' contents, the sweep settings, the deck options, the ngspice version and a hash of the code that computes the table (its syntax, so that comments and layout leave it unchanged). A changed model file gives a new key. A sweep writes into a staging folder and moves it into place in one rename once every corner has passed, so an interrupted or failed sweep leaves no table behind. A second call with the same key checks the checksums and loads the table in about 0.3 s. A corrupt cache file stops the command with a message. Remove the folder or run `jelsa tables --rebuild`. The g5v0d10v5 table takes about 305 MB and the 01v8 table about 26 MB.
 
 ### Lookup
 
@@ -250,7 +250,7 @@ The measurement is fixed, because the gain depends on it: 16,384 coherent conver
 | sub_swing_v | largest swing of node S from VCM that the codes allow (LSB bits from +1 to -1, MSB one step) |
 | dummies | MIM devices that touch neither floating node |
 
-A conversion overloads when its effective input, V_i(n) + DAC_LSB(n-1) plus the offset, lies beyond the largest value that the weights can cancel. Such conversions are counted and printed, and a line on stderr names them. They are never clipped. With shaping on the usable input is half of full scale, and Because the LSB part of a code never exceeds the weights of bits 0 to 10, an input 0.25 LSB inside it can't overload, and tests/test_model.py shows this after the worst history (a code whose LSB part is largest with the same sign) and in random sequences. Inputs 2 LSB past it overload after such a code.
+A conversion overloads when its effective input, V_i(n) + DAC_LSB(n-1) plus the offset, lies beyond the largest value that the weights can cancel. Such conversions are counted and printed, and a line on stderr names them. They are never clipped. With shaping on the usable input is half of full scale. Because the LSB part of a code never exceeds the weights of bits 0 to 10, an input 0.25 LSB inside it can't overload, and tests/test_model.py shows this after the worst history (a code whose LSB part is largest with the same sign) and in random sequences. Inputs 2 LSB past it overload after such a code.
 
 With shaping off, the LSB capacitors move to VCM at the start of sampling and D_o(n) = D(n).
 
@@ -328,7 +328,15 @@ Python 3.11 or later is needed, with numpy, and the test extra adds pytest and k
 
 ## CI
 
-CI calls .ci/run from the repository root. The script checks that every tool is on PATH, makes a virtual environment under build/venv and installs the package with its test extra. It then runs `make test` with that environment's Python and prints signoff/pending. The exit status is that of `make test`, and a missing signoff/pending also fails the run.
+CI calls .ci/run from the repository root. The script checks that every tool is on PATH, runs `make test`, which makes the environment under build/venv first, and prints signoff/pending. The exit status is that of `make test`, and a missing signoff/pending also fails the run.
+
+### Listed misses
+
+A test case that fails stays in the suite, marked as an expected failure (strict, so that it fails once it passes), and is listed here.
+
+| test | what it shows |
+| --- | --- |
+| test_tables.py::test_thermal_noise_matches_a_single_noise_run[nfet_g5v0d10v5-ff--40-gm_id10] | Between the noise points of a table the lookup interpolates the noise factor linearly in VGS, which reads 3.0 % low against a single .noise run near threshold (the test allows 3 %). At the noise points themselves the table equals the .noise run. |
 
 ## Repository
 
@@ -345,7 +353,7 @@ CI calls .ci/run from the repository root. The script checks that every tool is 
 
 ## CI budget
 
-CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes, beside the allocation of each bench in the plan (its section Budgets). The figures below were measured on an 8-core machine in a clean clone of the comparator-cost issue at commit e100534 with an empty HOME. The whole-run row comes from its .ci/run under `/usr/bin/time`. The other rows come from each stage run alone under `/usr/bin/time` in the same clone afterwards, the comparator benches with `signoff sim signoff/adc_core.toml BENCH -j 1`, one run at a time. Their CPU-s per run is that total over the runs.
+CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the budget is kept in CPU-minutes, beside the allocation of each bench in the plan (its section Budgets). The two comparator_noise rows and the whole-run row were measured at commit 2e59d33, as the paragraph under the table says. The other rows were measured on an 8-core machine in a clean clone at commit e100534 with an empty HOME, each stage run alone under `/usr/bin/time`, the comparator benches with `signoff sim signoff/adc_core.toml BENCH -j 1`, one run at a time. Their CPU-s per run is that total over the runs.
 
 | stage | runs | CPU-s per run | CPU-minutes | allocation, CPU-minutes |
 | --- | --- | --- | --- | --- |
@@ -356,15 +364,15 @@ CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the 
 | guard-ring check (make check-guard-ring) | 1 | 0.4 | under 0.1 | |
 | netlists, layout, rc extraction and reduction of the comparator (make netlists layout extracted) | 1 | 42 | 0.7 | 10 for three cells |
 | signoff lock, drc, lvs and pex of the comparator | 1 | 18 | 0.3 | |
-| comparator_noise, .noise deck | 27 | 3.9 | 1.8 | 10 for the three |
+| comparator_noise, .noise deck | 27 | 4.6 | 2.1 | 10 for the three |
 | comparator_tdec | 21 | 18.9 | 6.6 | |
 | comparator_sampling | 9 | 3.9 | 0.6 | |
 | faults, with the cost of running the benches eight at a time (the rest of `signoff run signoff/adc_core.toml`, 705 CPU-s in all) | 4 | | 2.6 | 5 |
 | signoff csa | 1 | 2.1 | under 0.1 | 3 for the CSA benches, not built yet |
-| comparator_noise, static case at each corner's own supply, 300 decisions | 9 | 195 (171 to 215) | 29.3 | 40 (4.5 a corner) |
+| comparator_noise, static case at each corner's own supply, 300 decisions | 9 | 240 (215 to 263) | 36.0 | 40 (4.5 a corner) |
 | dac_settle, shaping and kickback, conversion, ef_carry | not built yet | | | 6, 3, 15 and 5 |
-| whole .ci/run | | | 22.3 | about 104 at full coverage |
+| whole .ci/run | | | 61.3 | about 104 at full coverage |
 
-The comparator benches cost 8.9 CPU-minutes in all, against the 10 that they may take. A decision-time run holds 8 search transients of 75 ns and a timing run of 555 ns. The timing runs cost 9.5 to 16.8 CPU-s per simulated microsecond (figure cpu_s_per_us of the same runs), where the full rc netlist cost 48 to 51 at a fixed 50 ps step and the reduced one 19 to 25 (see Comparator extraction). The whole .ci/run took 6.7 minutes on 8 cores. The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest decision-time run and the fault builds) is about 6 minutes, so the serial path plus half the CPU-minutes is about 17 minutes, within the 45-minute rule. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above (802 CPU-s), because it first repeats the clean runs that the faults are judged against.
+At commit e100534 the three comparator benches without the static case cost 8.9 CPU-minutes, against the 10 that they may take. A decision-time run holds 8 search transients of 75 ns and a timing run of 555 ns. The timing runs cost 9.5 to 16.8 CPU-s per simulated microsecond (figure cpu_s_per_us of the same runs), where the full rc netlist cost 48 to 51 at a fixed 50 ps step and the reduced one 19 to 25 (see Comparator extraction). The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest static case and the fault builds) is about 8 minutes. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above (802 CPU-s), because it first repeats the clean runs that the faults are judged against.
 
-The two comparator_noise rows come from the noise-proof issue, from the `noise_cpu_s` and `static_cpu_s` figures that `jelsa.noisebench` prints (the CPU time of each ngspice run) in the `signoff sim signoff/adc_core.toml comparator_noise` run of the Static noise case, with eight runs sharing the cores. The static case costs at most 3.6 CPU-minutes at a corner against the 4.5 that the plan allows, of which the trip-point search takes about 15 CPU-s and the 300 decisions (10.5 us of simulated time) the rest.
+The two comparator_noise rows and the whole-run row come from `.ci/run` on a clean clone of commit 2e59d33 with an empty HOME, under `/usr/bin/time`, while other work shared the 8-core machine. They take the `noise_cpu_s` and `static_cpu_s` figures that `jelsa.noisebench` prints (the CPU time of each ngspice run). The whole run took 61.3 CPU-minutes and 16.2 minutes. The static case cost 215 to 263 CPU-s a corner, against the 270 of its allocation, and 171 to 215 CPU-s in a `signoff sim` run of the same benches on a less loaded machine. The trip-point search takes about 15 CPU-s of it and the 300 decisions (10.5 us of simulated time) the rest. The serial path plus half the CPU-minutes is about 39 minutes on 2 cores, within the 45-minute rule.
