@@ -8,11 +8,11 @@ PYTHON ?= $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
-BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static tb_comparator_source
+BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static tb_comparator_source tb_mim_mc
 
-.PHONY: all venv tables netlists layout test pytest check-guard-ring check-shaping signoff clean
+.PHONY: all venv tables sizing netlists layout test pytest check-guard-ring check-shaping signoff clean
 
-all: venv tables netlists layout
+all: venv tables netlists sizing layout
 
 # Make the Python environment with the package and its test extra; `build/venv/bin/jelsa` is the command
 venv: $(VENV)/installed
@@ -26,6 +26,14 @@ $(VENV)/installed: pyproject.toml
 tables: venv
 	PYTHONPATH=src $(PYTHON) -m jelsa tables --kit sky130A --devices g5v0d10v5
 	PYTHONPATH=src $(PYTHON) -m jelsa tables --kit sky130A --devices 01v8
+
+# Size the DAC, and hold the committed sizing to the command's output
+sizing: build/sizing/dac.json
+
+build/sizing/dac.json: $(wildcard src/jelsa/*.py) signoff/adc_core.limits.toml build/xschem/tb_mim_mc.spice | tables
+	@mkdir -p build/sizing
+	$(PYTHON) -m jelsa size dac --bits 12 --ef-order 1 --osr 16 --output $@
+	@cmp -s $@ sizing/dac.json || { echo "sizing/dac.json differs from the output of jelsa size dac in $@"; exit 1; }
 
 # Netlist the schematics and testbenches
 netlists: build/xschem/comparator.spice $(BENCHES:%=build/xschem/%.spice)
@@ -99,4 +107,4 @@ signoff: all
 	signoff run signoff/csa.toml
 
 clean:
-	rm -rf build/xschem build/gds build/layout build/signoff build/extracted build/rtl build/firstcut
+	rm -rf build/xschem build/gds build/layout build/signoff build/extracted build/rtl build/firstcut build/sizing build/mimmc

@@ -9,7 +9,6 @@ import pytest
 from jelsa import cli
 
 UNBUILT = [
-    ("size dac", ["size", "dac", "--bits", "12", "--ef-order", "1", "--osr", "16"]),
     ("size comparator", ["size", "comparator", "--noise", "0.35m", "--tdec", "15n"]),
     ("size csa", ["size", "csa", "--cdet", "5p", "--tpeak", "1u"]),
     ("check", ["check"]),

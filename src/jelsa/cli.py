@@ -4,7 +4,7 @@ import argparse
 import importlib
 import sys
 
-from jelsa import __version__, model, tables
+from jelsa import __version__, model, sizedac, tables
 
 # Map commands that parse their own arguments to their modules
 DISPATCHED = {
@@ -57,7 +57,11 @@ def build_parser():
     dac.add_argument("--bits", type=int, help="converter resolution")
     dac.add_argument("--ef-order", type=int, help="order of the error feedback")
     dac.add_argument("--osr", type=int, help="oversampling ratio")
-    dac.set_defaults(handler=not_built("size dac"))
+    dac.add_argument("--msb-bits", type=int, help="bits of the MSB segment (default: the smallest that the feedback allows)")
+    dac.add_argument("--kit", default="sky130A", help="process kit under PDK_ROOT (default sky130A)")
+    dac.add_argument("--output", default="sizing/dac.json", help="sizing JSON to write (default sizing/dac.json)")
+    dac.add_argument("--limits", default="signoff/adc_core.limits.toml", help="specification with the corners")
+    dac.set_defaults(handler=sizedac.run)
 
     comparator = blocks.add_parser("comparator", help="size the comparator")
     comparator.add_argument("--noise", metavar="VOLTS", help="input-referred noise, for example 0.35m")

@@ -55,6 +55,12 @@ def check_sizing(sizing, path="sizing"):
         need(isinstance(sizing["termination_units"], int) and sizing["termination_units"] >= 0, "termination_units must be a whole number")
         for part in ("unit", "bridge", "fixed"):
             size = sizing["mim"][part]
+            if part != "unit" and "w" not in size:
+                # A bridge or C_S built from unit devices: whole units in parallel, and a series string of units
+                need(all(isinstance(size.get(key, 0), int) and size.get(key, 0) >= 0 for key in ("parallel", "series"))
+                     and size.get("parallel", 0) + size.get("series", 0) > 0 and set(size) <= {"parallel", "series"},
+                     f"mim.{part} needs w and l in um, or whole counts of parallel and series units")
+                continue
             need(all(isinstance(size[key], (int, float)) and size[key] > 0 for key in ("w", "l")), f"mim.{part} needs positive w and l in um")
         need(sizing["mismatch"]["pct_um"] >= 0, "mismatch.pct_um must not be negative")
         for place in ("wiring", "devices"):
@@ -148,9 +154,19 @@ def nominal_network(sizing, parameters):
             units[side, bit] = count
         elements += [Element(sub, termination, unit_farads, unit_sigma, "termination") for _ in range(sizing["termination_units"])]
         units[side, "termination"] = sizing["termination_units"]
-        elements.append(Element(top, sub, mim_farads(bridge["w"], bridge["l"], parameters), mim_sigma(bridge["w"], bridge["l"], sizing, parameters), "bridge"))
-        elements.append(Element(sub, ground, mim_farads(fixed["w"], fixed["l"], parameters), mim_sigma(fixed["w"], fixed["l"], sizing, parameters), "fixed"))
-        units[side, "bridge"] = units[side, "fixed"] = 1
+        for part, a, b in ((bridge, top, sub), (fixed, sub, ground)):
+            role = "bridge" if part is bridge else "fixed"
+            if "w" in part:
+                elements.append(Element(a, b, mim_farads(part["w"], part["l"], parameters), mim_sigma(part["w"], part["l"], sizing, parameters), role))
+                units[side, role] = 1
+                continue
+
+            # Draw each parallel unit, and the series string as one element of its first-order spread
+            elements += [Element(a, b, unit_farads, unit_sigma, role) for _ in range(part.get("parallel", 0))]
+            string = part.get("series", 0)
+            if string:
+                elements.append(Element(a, b, unit_farads / string, unit_sigma / math.sqrt(string), role))
+            units[side, role] = part.get("parallel", 0) + string
         for place in ("wiring", "devices"):
             elements.append(Element(top, ground, parasitics[place]["top"] * 1e-15, 0.0, place))
             elements.append(Element(sub, ground, parasitics[place]["sub"] * 1e-15, 0.0, place))
@@ -311,7 +327,8 @@ def read_netlist(path, sizing, cell="dac", sides=SIDES, parameters=None):
     # Compare the unit counts
     for side in sides:
         wanted = {bit: count for bit, count in enumerate(sizing["units"])}
-        wanted |= {"termination": sizing["termination_units"], "bridge": 1, "fixed": 1}
+        wanted |= {"termination": sizing["termination_units"]}
+        wanted |= {part: 1 if "w" in sizing["mim"][part] else sum(sizing["mim"][part].values()) for part in ("bridge", "fixed")}
         for key, count in wanted.items():
             have = units.get((side, key), 0)
             if have != count:

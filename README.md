@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, static noise, decision-time, memory, latch-start and sampling-charge rows at every corner on its reduced netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (pair_input_cap) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa model` runs the behavioural SAR ADC with EF MES on the first-cut DAC sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The rest of the analog core, the CSA and the `jelsa` commands size and check are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, static noise, decision-time, memory, latch-start and sampling-charge rows at every corner on its reduced netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (pair_input_cap) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa size dac` sizes the split-capacitor DAC into sizing/dac.json, `jelsa model` runs the behavioural SAR ADC with EF MES on that sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The DAC cell, the rest of the analog core, the CSA and the commands `jelsa size comparator`, `jelsa size csa` and `jelsa check` are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
@@ -273,7 +273,7 @@ Note that the model takes every net other than the floating nodes and the bottom
 
 ### Figures of the first-cut sizing
 
-sizing/dac.json is a first cut by hand from the plan (2x2 um units, bridge 2.97x2.97 um for about 3 % sub-array redundancy over 10 fF on S, C_S 17.05x17.05 um, comparator noise 250 uV) until `jelsa size dac` writes it. On the fixture netlist tests/cases/dac_extracted.spice, which holds that sizing's array, `jelsa model --mc 40 --weights extracted --netlist tests/cases/dac_extracted.spice --sizing tests/cases/dac_sizing.json` printed:
+tests/cases/dac_sizing.json is the first cut by hand from the plan (2x2 um units, bridge 2.97x2.97 um for about 3 % sub-array redundancy over 10 fF on S, C_S 17.05x17.05 um, comparator noise 250 uV) that sizing/dac.json held before `jelsa size dac`. On the fixture netlist tests/cases/dac_extracted.spice, which holds that sizing's array, `jelsa model --mc 40 --weights extracted --netlist tests/cases/dac_extracted.spice --sizing tests/cases/dac_sizing.json` printed:
 
 | figure | value |
 | --- | --- |
@@ -286,6 +286,77 @@ sizing/dac.json is a first cut by hand from the plan (2x2 um units, bridge 2.97x
 | sub_swing_v | 1.23 V |
 
 The same command pinned to one core (`taskset -c 0`) took 4.2 to 4.6 s of wall time and the same of CPU time in three runs on this 8-core machine, against the goal of 10 s for 40 draws of both modes.
+
+## DAC sizing
+
+`jelsa size dac` sizes the split-capacitor DAC and writes sizing/dac.json, which the model, the control's timing and the DAC's schematic and layout read. `make` runs it into build/sizing/dac.json and fails when the committed file differs from that output.
+
+```
+jelsa size dac --bits 12 --ef-order 1 --osr 16
+```
+
+| option | default | meaning |
+| --- | --- | --- |
+| `--bits` | | resolution, 8 to 16 |
+| `--ef-order` | | order of the error feedback |
+| `--osr` | | oversampling ratio |
+| `--msb-bits` | the smallest that the feedback allows | bits of the MSB segment |
+| `--kit` | sky130A | kit under PDK_ROOT |
+| `--output` | sizing/dac.json | the JSON, written in one rename |
+| `--limits` | signoff/adc_core.limits.toml | the corners |
+
+The command works in this order:
+
+1. The feedback coefficients c_i come from the noise transfer function (1 - z^-1)^L of order L, and k* = L. The MSB segment M is the smallest whole number above log2(sum |c_i|), and the usable swing is (2^M - sum |c_i|)/(2^M - 1 + k*). For the first order this gives M = 1, k* = 1 and 0.5 (-6.0 dB). For the second order it prints M = 2, k* = 2 and 0.2 (-14.0 dB) and stops, because `jelsa model` implements the first order only, and so does an M other than 1, which this release's DAC does not have.
+2. The MIM Monte Carlo bench (xschem/tb_mim_mc.sch, `python -m jelsa.mimmc`) runs 500 pairs of cap_mim_m3_1 units at 2x2, 4x4 and 8x8 um on the kit's own mismatch model (MC_MM_SWITCH with the kit's sw_mm_cmim), in one ngspice run with seed 1, and gives the sigma of dC/C of one unit. Its result is cached under the same key rules as the tables. The mismatch coefficient is that sigma times the square root of the area grown by the kit's 0.15 um edge growth.
+3. The unit is the largest of the kT/C bound, the noise bound and the smallest unit that the kit's Magic generator draws (2x2 um). At 125 °C the kT/C noise may take 0.25 LSB and the kT/C noise together with the comparator at the noise row's limit (350 uV) 0.5 LSB. The 0.5 LSB is what the stretch SNDR row (74 dB at -6 dBFS and OSR 16) leaves for thermal noise beside quantization.
+4. The bridge is the smallest set of whole units (parallel units and one series string) whose nominal sub-array redundancy reaches 3 % with the expected 10 fF on node S, with three sigma of its mismatch left and node S between -0.3 V and 3.0 V at each of the kit's three MIM corners. C_S is 64 units.
+5. The ceiling on the unit is the first size of 2, 3, 4, 6, 8, 12 and 16 um at which the median shaping gain of `jelsa model` (40 draws of the measured mismatch) falls under 15 dB.
+6. `jelsa.dacswitch` sizes the bottom-plate switches, their inverter drivers and one level shifter from the gm/ID tables at every corner and both supply ends, so that the slowest step settles to 0.5 LSB from the VDDL control edge within the 12 ns of the DAC's settle time. The shifter is sized at fs, VDDA 3.6 V and VDDL 1.62 V, where its pull-down must carry twice the pull-up's current.
+
+A bad --bits, an order outside 1 to 4, an unknown kit, missing tables and a failed or garbled Monte Carlo each stop the command with a one-line error and exit status 2, and no JSON is written. The run that wrote the committed sizing/dac.json printed (switch lines shortened to the three corners of the prediction rows):
+
+```
+error feedback         order 1, c = [1], sum |c| = 1
+MSB segment            M = 1, k* = 1
+usable swing           0.5 (-6.0 dB)
+MIM mismatch           2x2 um: sigma 0.213 % over 500 pairs
+MIM mismatch           4x4 um: sigma 0.114 % over 500 pairs
+MIM mismatch           8x8 um: sigma 0.057 % over 500 pairs
+Monte Carlo CPU        1.43 s (cached)
+mismatch coefficient   0.465 %um
+unit bounds            kT/C 2 um, noise 2 um, smallest drawn 2 um: unit 2x2 um
+unit capacitance       9.24 fF
+LSB                    1044.1 uV differential
+kT/C at 125 C          126.1 uV (0.121 LSB)
+bridge                 2 units and a string of 8, redundancy low 3.46 % (sigma 0.20 %), nom 3.65 % (sigma 0.19 %), high 3.81 % (sigma 0.18 %)
+node S                 0.021 V to 2.479 V
+C_S                    64 units
+ceiling on the unit (median shaping gain of jelsa model, 40 draws)
+  unit 2 um: median shaping gain 20.8 dB
+  unit 3 um: median shaping gain 19.9 dB
+  unit 4 um: median shaping gain 18.1 dB
+  unit 6 um: median shaping gain 17.0 dB
+  unit 8 um: median shaping gain 16.8 dB
+  unit 12 um: median shaping gain 16.8 dB
+  unit 16 um: median shaping gain 16.1 dB
+  no unit up to 16 um falls under 15 dB, so the ceiling lies above it
+switches               unit widths vrefp 1.00 um, vrefn 1.00 um, vcm 1.00 um
+switches               vrefp drivers, n and p fingers from bit 0: 1,2 1,2 1,2 1,2 2,4 2,4 1,2 1,2 1,2 1,2 2,4 2,4
+switches               vrefn drivers, n and p fingers from bit 0: 1,2 1,2 1,2 1,2 2,4 2,4 1,2 1,2 1,2 1,2 2,4 2,4
+switches               vcm drivers, n and p fingers from bit 0: 1,2 1,2 1,2 1,2 2,4 2,4 1,2 1,2 1,2 1,2 2,4 2,4
+switches               shifter nfet_01v8 3 x 2/0.15 um, nfet_g5v0d10v5 3 x 2/0.5 um, pfet_g5v0d10v5 1 x 2/1.5 um, least current ratio 2.36 at fs_cold 3.6 V
+switches               tt 3 V: shifter 2.033 ns (ratio 7.11), driver 0.139 ns, tau 0.3395 ns, DAC 1.647 ns, settle 3.820 ns (bit 7)
+switches               tt 3.6 V: shifter 1.718 ns (ratio 4.74), driver 0.116 ns, tau 0.3110 ns, DAC 1.509 ns, settle 3.342 ns (bit 7)
+switches               ss_hot 3 V: shifter 2.759 ns (ratio 5.16), driver 0.175 ns, tau 0.5153 ns, DAC 2.500 ns, settle 5.434 ns (bit 7)
+switches               ss_hot 3.6 V: shifter 2.458 ns (ratio 3.52), driver 0.145 ns, tau 0.4624 ns, DAC 2.244 ns, settle 4.847 ns (bit 7)
+switches               ff_cold 3 V: shifter 1.550 ns (ratio 8.82), driver 0.112 ns, tau 0.2292 ns, DAC 1.112 ns, settle 2.774 ns (bit 7)
+switches               ff_cold 3.6 V: shifter 1.272 ns (ratio 5.79), driver 0.093 ns, tau 0.2145 ns, DAC 1.041 ns, settle 2.406 ns (bit 7)
+switches               worst 5.434 ns at ss_hot 3 V (bit 7), limit 12 ns
+wrote sizing/dac.json in 41.7 CPU-s
+```
+
+The Monte Carlo bench cost 1.43 CPU-s of ngspice in that run, and the whole command 41.7 CPU-s, most of it in the seven model runs of the ceiling search. The median shaping gain stays above 15 dB up to 16 um, so the ceiling lies above the largest size searched. The predicted settle times are conservative sums of one time constant per capacitor group. The slowest step is bit 7, whose bottom plate carries the fixed wiring estimate of 12.9 fF against a small capacitor, and the prediction of the settling row takes the slowest of the steps that its bench runs (MSB, bit 10 and the reset step).
 
 ## SAR and EF control
 
