@@ -10,6 +10,8 @@ MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
 BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static tb_comparator_source tb_mim_mc
 
+.DELETE_ON_ERROR:
+
 .PHONY: all venv tables sizing netlists layout test pytest check-guard-ring check-shaping signoff clean
 
 all: venv tables netlists sizing layout

@@ -290,8 +290,7 @@ def run(arguments):
                               "from": "the MIM Monte Carlo bench (python -m jelsa.mimmc), sigma(dC/C) times the "
                                       "square root of the area grown by the kit's edge growth",
                               "sigma_pct": {f"{w:g}x{l:g}": round(entry.sigma * 100, 4)
-                                            for (w, l), entry in sorted(sigmas.units.items())},
-                              "cpu_s": round(sigmas.cpu_seconds, 2)}
+                                            for (w, l), entry in sorted(sigmas.units.items())}}
         sizing["bounds_um"] = {"ktc": bounds["ktc"], "noise": bounds["noise"], "drawn": SMALLEST_UNIT_UM,
                                "ceiling": limit}
         sizing["ceiling_gain_db"] = {f"{size:g}": round(gain, 2) for size, gain in gains.items()}
