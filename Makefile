@@ -8,7 +8,7 @@ PYTHON ?= $(VENV)/bin/python
 export PATH := $(VENV)/bin:$(PATH)
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 XSCHEM := xschem -n -s -q -x --rcfile $(ROOT)/xschem/xschemrc
-BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static tb_comparator_source tb_mim_mc
+BENCHES := tb_comparator_noise tb_comparator_tdec tb_comparator_sampling tb_comparator_static tb_comparator_source tb_mim_mc tb_dac_settle
 
 .DELETE_ON_ERROR:
 
@@ -38,9 +38,15 @@ build/sizing/dac.json: $(wildcard src/jelsa/*.py) signoff/adc_core.limits.toml b
 	@cmp -s $@ sizing/dac.json || { echo "sizing/dac.json differs from the output of jelsa size dac in $@"; exit 1; }
 
 # Netlist the schematics and testbenches
-netlists: build/xschem/comparator.spice $(BENCHES:%=build/xschem/%.spice)
+netlists: build/xschem/comparator.spice build/xschem/dac.spice $(BENCHES:%=build/xschem/%.spice)
 
 build/xschem/comparator.spice: xschem/comparator.sch xschem/comparator.sym xschem/xschemrc sizing/comparator.json
+	@mkdir -p build/xschem $(HOME)/.xschem
+	cd build/xschem && $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(ROOT)/build/xschem $(ROOT)/$<
+
+DAC_CELLS := dac dac_bank dac_sw lshift
+
+build/xschem/dac.spice: $(DAC_CELLS:%=xschem/%.sch) $(DAC_CELLS:%=xschem/%.sym) xschem/xschemrc sizing/dac.json
 	@mkdir -p build/xschem $(HOME)/.xschem
 	cd build/xschem && $(XSCHEM) --tcl 'set undo_type memory; set top_is_subckt 1' -o $(ROOT)/build/xschem $(ROOT)/$<
 

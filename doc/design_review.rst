@@ -470,6 +470,32 @@ A mutation review of the own checks and a reading of the documents against the f
 
 The tables' noise check has one listed miss (README, Listed misses). ``jelsa.noisefit`` now finds the probit maximum with scipy's BFGS on the normal distribution's log tails, and gives the same decision sigma as the grid search it replaces on the static case at tt (132.824 uV).
 
+DAC sizing, schematic and settling
+----------------------------------
+
+The plan's review asked for the cases below on the DAC. `jelsa size dac` and the DAC's schematic and settling bench answer them at schematic level. The bench is not in CI yet because of its cost (README, DAC settling bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - ID
+     - Failing case
+     - Fix
+     - Test or run
+   * - PR4
+     - Only the 40 ns row, a prediction row and a one-pole hand check held the DAC, and all pass at 5 ns while every bit must settle inside the 15 ns slot.
+     - The own row settle_slot holds settle_ns to 12 ns from the VDDL control edge at every corner and both supply ends.
+     - On the schematic the worst step (the MSB) settles in 10.07 ns at ss_hot 3.0 V. tests/test_dacsettle.py holds one real settle time to a hand calculation from the switch's on-resistance (0.555 ns against 0.458 ns).
+   * - PR5
+     - The DAC's shifters were held to 3 ns only at fs 3.6 V.
+     - dac_settle prints the slowest edge of all 25 shifters at every corner and both supply ends, held by the own row shifter_delay at 3 ns.
+     - The slowest edge takes 2.16 ns at sf_hot 3.0 V on the schematic.
+   * - PR6
+     - A one-plate C_S and bridge change their ratio to the units across the MIM corners, so the redundancy fell to 1.40 % and node S reached -24 mV.
+     - C_S is 64 units and the bridge 2 units and a string of 8, and `jelsa size dac` checks both at the three MIM corners.
+     - tests/test_sizedac.py. The committed sizing reads 3.46 %, 3.65 % and 3.81 % redundancy (sigma 0.18 % to 0.20 %) and node S from 0.021 V to 2.479 V.
+
 Review of the repairs
 ---------------------
 

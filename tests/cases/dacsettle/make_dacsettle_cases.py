@@ -1,0 +1,164 @@
+"""Synthetic dac_settle runs"""
+
+# This script generated the run_log.txt (the bench's run.log) and dac_settle_wave.txt files in the folders beside
+# it. The folder good holds a whole run; every other folder holds only the files that differ from it. Run it again
+# after changing a case:
+#   python3 tests/cases/dacsettle/make_dacsettle_cases.py
+
+from pathlib import Path
+
+HERE = Path(__file__).parent
+VDDA, VDDL, LSB = 3.3, 1.8, 1e-3
+EDGE, HOLD, SAMPLE, RESET_DELAY = 0.1, 35.0, 50.0, 5.0
+CURRENTS = {"vdda": 20e-6, "vddl": 5e-6, "vrefp": 3e-6, "vcm": -1e-6}
+SHIFTERS = {"p11": (1.2, 0.8), "n11": (1.5, 0.9)}
+
+# Conversions as the bench runs them: the LSB state before, the MSB decision and the bit 10 decision. A P control
+# raises the top plate.
+CONVERSIONS = (("p", "p", "p"), ("p", "p", "n"), ("n", "n", "p"), ("n", "n", "n"))
+
+# Settle times in ns of the twelve steps in run order, three to a conversion (reset, MSB, bit 10)
+SETTLE = (3.1, 2.4, 4.4, 3.3, 2.6, 6.2, 3.0, 2.5, 4.1, 3.2, 2.2, 4.6)
+
+
+def ns(value):
+    return value * 1e-9
+
+
+class Wave:
+    """Piecewise-linear signals, written on the union of their breakpoints."""
+
+    def __init__(self):
+        self.points = {}
+
+    def level(self, name, value):
+        self.points[name] = [(0.0, value)]
+
+    def add(self, name, moment, value):
+        self.points[name].append((moment, value))
+
+    def move(self, name, centre, value, width=EDGE):
+        """Ramp from the present level to value, passing the midpoint at centre (ns)."""
+        start = self.points[name][-1][1]
+        self.points[name] += [(centre - width / 2, start), (centre + width / 2, value)]
+
+    def at(self, name, moment):
+        points = self.points[name]
+        for (t0, v0), (t1, v1) in zip(points, points[1:]):
+            if t0 <= moment <= t1:
+                return v0 if t1 == t0 else v0 + (v1 - v0) * (moment - t0) / (t1 - t0)
+        return points[-1][1]
+
+    def text(self, names, stop, extra=()):
+        times = sorted({round(t, 6) for name in names for t, _ in self.points[name]} | {0.0, stop, *extra})
+        rows = [" ".join(["time", *names])]
+        for moment in times:
+            rows.append(" ".join([f"{ns(moment):.9g}"] + [f"{self.at(name, moment):.9g}" for name in names]))
+        return "\n".join(rows) + "\n"
+
+
+def plan():
+    """(case, control, edge ns, end ns, expected step in LSB) of every step, and the last conversion's window."""
+    steps, now = [], 0.0
+    for previous, msb, bit10 in CONVERSIONS:
+        start = now
+        reset = start + SAMPLE + RESET_DELAY
+        msb_edge = reset + HOLD
+        bit10_edge = msb_edge + HOLD
+        steps.append((f"reset_after_{previous}", f"{previous}10", reset, -1023.5 if previous == "p" else 1023.5))
+        steps.append((f"msb_{msb}", f"{msb}11", msb_edge, 1024 if msb == "p" else -1024))
+        steps.append((f"bit10_{bit10}_after_{msb}", f"{bit10}10", bit10_edge, 512 if bit10 == "p" else -512))
+        now = bit10_edge + HOLD
+    return [(name, control, edge, edge + HOLD, step) for name, control, edge, step in steps], (start, now)
+
+
+def wave(settle=SETTLE, drift=None, steps=None, follow=True):
+    """The run's waveform. drift = (step index, LSB over the last 10 ns of its hold); steps scales one step."""
+    cases, (start, end) = plan()
+    signal = Wave()
+    for name in ("top", "p10", "n10", "p11", "n11", "sh_p11", "sh_n11"):
+        signal.level(name, 0.0)
+    for pin, value in CURRENTS.items():
+        signal.level(f"i_{pin}", value)
+
+    # Toggle each case's control at its edge, and the shifter outputs after it
+    for name, control, edge, _, _ in cases:
+        high = signal.points[control][-1][1] == 0
+        signal.move(control, edge, VDDL if high else 0)
+        if control in SHIFTERS and (follow or edge < 200):
+            signal.move(f"sh_{control}", edge + SHIFTERS[control][0 if high else 1], VDDA if high else 0)
+
+    # Settle the top plate onto each new value along straight lines from 0.5 ns after the edge, so that the
+    # band edge is crossed exactly at the drawn time
+    value = 0.0
+    for index, ((_, _, edge, hold_end, expected), time) in enumerate(zip(cases, settle)):
+        scale = steps[1] if steps and steps[0] == index else 1.0
+        final = value + expected * LSB * scale
+        side = 1 if value > final else -1
+        signal.add("top", edge + 0.5, value)
+        signal.add("top", edge + time - 0.5, final + side * LSB)
+        signal.add("top", edge + time + 0.5, final)
+        if drift and drift[0] == index:
+            signal.add("top", hold_end - 10.0, final)
+            signal.add("top", hold_end - EDGE, final + drift[1] * LSB)
+            final += drift[1] * LSB
+        signal.add("top", hold_end - EDGE, final)
+        value = final
+    names = ["top", *(f"i_{pin}" for pin in CURRENTS), "p10", "n10", "p11", "n11", "sh_p11", "sh_n11"]
+    return signal.text(names, end, (start,))
+
+
+def log(drop=None, garble=None):
+    cases, (start, end) = plan()
+    lines = ["* Generated by tests/cases/dacsettle/make_dacsettle_cases.py",
+             "Netlist loading time= 0.25", "Netlist parsing time= 1.5", "Subckt and Param expansion time= 3.75",
+             "Total analysis time (seconds) = 12.5",
+             f"dac_settle_supplies {VDDA:g} {VDDL:g}"]
+    for name, control, edge, hold_end, step in cases:
+        if name != drop:
+            lines.append(f"dac_settle_case {name} {control} {edge:g} {hold_end:g} {step:g}")
+    lines += [f"dac_settle_shifter {control} sh_{control}" for control in SHIFTERS]
+    lines.append(f"dac_settle_conversion {start:g} {end:g}")
+    if garble:
+        lines[garble[0]] = garble[1]
+    return "\n".join(lines) + "\n"
+
+
+def with_settle(index, value):
+    times = list(SETTLE)
+    times[index] = value
+    return tuple(times)
+
+
+def main():
+    good_log, good_wave = log(), wave()
+    cases = {
+        "good": (good_log, good_wave),
+        "past_12": (None, wave(with_settle(8, 12.02))),
+        "under_12": (None, wave(with_settle(8, 11.98))),
+        "worst_first": (None, wave(with_settle(1, 7.0))),
+        "worst_last": (None, wave(with_settle(10, 7.0))),
+        "never_enters": (None, wave(drift=(7, 3.0))),
+        "unsettled": (None, wave(drift=(7, 0.2))),
+        "settled_drift": (None, wave(drift=(7, 0.08))),
+        "wrong_step": (None, wave(steps=(4, 0.7))),
+        "shifter_stuck": (None, wave(follow=False)),
+        "missing_case": (log(drop="bit10_n_after_n"), None),
+        "garbled_case": (log(garble=(4, "dac_settle_case msb_p p11 90 125")), None),
+        "missing_cost": (good_log.replace("Netlist parsing time= 1.5\n", ""), None),
+        "garbled_wave": (None, good_wave.replace("\n", "\n1e-09 0 2e-05 5e-06 3e-06 -1e-06 0 0 nan 0 0 0\n", 1)),
+    }
+    for name, (text, signal) in cases.items():
+        folder = HERE / name
+        folder.mkdir(exist_ok=True)
+        for path in folder.iterdir():
+            path.unlink()
+        if text is not None:
+            (folder / "run_log.txt").write_text(text)
+        if signal is not None:
+            (folder / "dac_settle_wave.txt").write_text(signal)
+        print(f"wrote {folder}")
+
+
+if __name__ == "__main__":
+    main()

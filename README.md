@@ -358,6 +358,78 @@ wrote sizing/dac.json in 41.7 CPU-s
 
 The Monte Carlo bench cost 1.43 CPU-s of ngspice in that run, and the whole command 41.7 CPU-s, most of it in the seven model runs of the ceiling search. The median shaping gain stays above 15 dB up to 16 um, so the ceiling lies above the largest size searched. The predicted settle times are conservative sums of one time constant per capacitor group. The slowest step is bit 7, whose bottom plate carries the fixed wiring estimate of 12.9 fF against a small capacitor, and the prediction of the settling row takes the slowest of the steps that its bench runs (MSB, bit 10 and the reset step).
 
+## DAC settling bench
+
+The bench dac_settle times each step of the dac cell from its VDDL control edge to the moment at which the differential top-plate voltage stays within 0.5 LSB of its final value. `python3 xschem/gen_dac_benches.py` writes the testbench xschem/tb_dac_settle.sch from sizing/dac.json, `make` netlists it into build/xschem/tb_dac_settle.spice, and `python3 -m jelsa.dacsettle` reads what the run writes and prints the figures. You run it alone with:
+
+```
+signoff sim signoff/adc_core.toml dac_settle
+```
+
+The deck drives P[11:0], N[11:0] and SUBRST with 0.1 ns edges at the control's timing from sizing/dac.json: 5 ns cycles, a 50 ns sampling phase, the LSB capacitors released one cycle after it, and for each bit a 20 ns evaluate window followed by its edge and the 15 ns settle slot. Both top plates load the comparator cell, which is held in evaluate (CLKC at VDDL, SAMPLE low, 10 uA sunk from IBIAS) on supplies of its own, so that only the DAC's currents are read. Each top plate also carries the off capacitance of its sampling switch. That switch is not sized yet, so the generator sizes a stand-in nfet_g5v0d10v5 of 13.19/0.5 um for a track time constant of 0.25 ns on the 692 fF top plate at the slowest table point, and writes its largest drain capacitance from the gm/ID tables, 7.64 fF, as a capacitor. An ideal switch holds the top plates at VCM while sampling, since the cell has no sampling switch of its own.
+
+One transient of 980 ns runs four conversions, so that one model load serves every step:
+
+| conversion | LSB capacitors while sampling | decisions | steps timed |
+| --- | --- | --- | --- |
+| 1 | all at P | MSB P, bit 10 P | reset_after_p, msb_p, bit10_p_after_p |
+| 2 | all at P | MSB P, bit 10 N | reset_after_p, msb_p, bit10_n_after_p |
+| 3 | all at N | MSB N, bit 10 P | reset_after_n, msb_n, bit10_p_after_n |
+| 4 | all at N | all twelve bits: N, N, then P and N in turn | reset_after_n, msb_n, bit10_n_after_n |
+
+Bits 0 to 10 sit at one extreme while sampling, which is the worst state before the reset step. The MSB is then decided the same way as those bits, which brings the top plate back near VCM as a converging conversion of a zero input does, and bit 10 is stepped both ways after either MSB decision. Each step is held for 35 ns, until the next control edge. Its final value is the average over the last 10 ns of that hold, and the band is 0.5 LSB either side of it, with the LSB taken from lsb_uv in sizing/dac.json (1044.09 uV). A case that appears in two conversions takes the slower of its two steps.
+
+| figure | meaning |
+| --- | --- |
+| settle_ns | the slowest case, which the line "worst step" names |
+| settle_CASE_ns | each of the eight cases |
+| shifter_ns | the slowest edge of the 25 level shifters, from the control at VDDL/2 to the shifter output inside the cell (P11_H and so on) at VDDA/2, over every edge of the run |
+| vdda_ua, vddl_ua, vrefp_ua, vcm_ua | average current from each pin's source over the fourth conversion (500 ns) |
+| supply_ua | the sum of those four, a pin whose average flows back counted as zero |
+| netlist_cpu_s, analysis_cpu_s, cpu_s | ngspice's CPU time for reading the netlist, for the analyses and for both |
+| prediction_error_pct | settle_ns against bench_settle_ns in sizing/dac.json, printed only at the corners and supplies that it predicts (tt, ss_hot and ff_cold at 3.0 V and 3.6 V) |
+
+The post fails with a one-line error on a missing file, a garbled line, a missing case, a step that never enters its band, a step whose top plate still moves more than 0.1 LSB in the last 10 ns of its hold, a step more than 25 % off its nominal weight or of the wrong sign (a P control raises TOPP - TOPN in this cell), and a shifter output that does not follow its control.
+
+The deck runs with one thread, reltol 3e-4 and trtol 1, taking its steps from the truncation error up to 5 ns. At tt and 3.3 V the top plates drifted by up to 0.07 LSB in a hold at reltol 1e-3, by 0.017 LSB at 3e-4 and by 0.009 LSB at 1e-4. At 3e-4 settle_ns lay within 0.2 % and every case within 0.7 % of a run at 1e-4 with steps of at most 0.5 ns. The bench has no random source, and signoff fixes the seed. Note that the deck gives every node 1e15 Ohm to ground (rshunt), because the series units of the bridge leave nodes with no DC path, on which the operating point spent about 5 CPU-s in gmin and source stepping.
+
+### Figures of the schematic
+
+The dac cell has no layout yet, so the rows run on its schematic netlist (build/xschem/dac.spice) with the comparator's reduced rc netlist. These figures come from `signoff sim signoff/adc_core.toml dac_settle -j 1`, one run at a time on the 8-core machine. The reset, MSB and bit 10 columns give the slowest case of each kind, and the currents are from VDDA, VDDL, VREFP and VCM.
+
+| corner | VDDA, V | settle_ns | reset, ns | MSB, ns | bit 10, ns | shifter_ns (shifter) | supply_ua | pins, uA | prediction error | CPU-s |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.0 | 8.75 | 2.67 | 8.75 | 4.51 | 1.60 (N4) | 47.6 | 39.4, 0.62, 7.59, -1.99 | 143 % | 65 |
+| tt | 3.6 | 8.25 | 2.77 | 8.25 | 4.16 | 1.27 (N4) | 63.1 | 55.4, 0.61, 7.06, -1.17 | 159 % | 81 |
+| ss_hot | 3.0 | 10.07 | 3.46 | 10.07 | 5.50 | 2.05 (N10) | 51.8 | 42.9, 0.58, 8.34, -2.03 | 99 % | 67 |
+| ss_hot | 3.6 | 9.53 | 3.69 | 9.53 | 5.11 | 1.68 (N10) | 68.9 | 60.6, 0.58, 7.70, -0.97 | 107 % | 79 |
+| ss_cold | 3.0 | 8.55 | 2.65 | 8.55 | 4.07 | 1.44 (N10) | 42.6 | 33.7, 0.55, 8.31, -1.90 | | 71 |
+| ss_cold | 3.6 | 8.06 | 2.72 | 8.06 | 3.73 | 1.15 (N10) | 57.2 | 48.4, 0.55, 8.24, -0.97 | | 95 |
+| ff_hot | 3.0 | 9.24 | 6.23 | 9.24 | 5.23 | 1.83 (N10) | 57.9 | 50.2, 0.71, 7.01, -1.88 | | 87 |
+| ff_hot | 3.6 | 8.68 | 8.32 | 8.68 | 4.85 | 1.47 (N10) | 74.5 | 67.3, 0.72, 6.48, -1.04 | | 87 |
+| ff_cold | 3.0 | 7.66 | 3.93 | 7.66 | 3.82 | 1.27 (N4) | 45.9 | 38.1, 0.67, 7.14, -2.23 | 191 % | 104 |
+| ff_cold | 3.6 | 7.25 | 3.71 | 7.25 | 3.53 | 0.98 (N4) | 60.1 | 52.8, 0.67, 6.64, -1.43 | 215 % | 120 |
+| sf_hot | 3.0 | 9.50 | 2.97 | 9.50 | 5.21 | 2.16 (N4) | 55.0 | 47.0, 0.61, 7.39, -1.49 | | 80 |
+| sf_hot | 3.6 | 8.92 | 3.08 | 8.92 | 4.81 | 1.70 (N10) | 72.1 | 64.6, 0.61, 6.86, -0.66 | | 90 |
+| sf_cold | 3.0 | 7.93 | 2.37 | 7.93 | 3.82 | 1.56 (N4) | 44.1 | 36.1, 0.55, 7.38, -1.79 | | 84 |
+| sf_cold | 3.6 | 7.44 | 2.44 | 7.44 | 3.50 | 1.17 (N4) | 58.4 | 50.7, 0.56, 7.17, -0.77 | | 96 |
+| fs_hot | 3.0 | 9.68 | 4.28 | 9.68 | 5.65 | 1.79 (N4) | 54.8 | 46.5, 0.57, 7.67, -2.08 | | 73 |
+| fs_hot | 3.6 | 9.21 | 4.53 | 9.21 | 5.33 | 1.52 (N10) | 74.5 | 66.8, 0.57, 7.12, -1.16 | | 88 |
+| fs_cold | 3.0 | 8.28 | 2.70 | 8.28 | 4.04 | 1.23 (N10) | 44.4 | 36.1, 0.54, 7.73, -2.10 | | 76 |
+| fs_cold | 3.6 | 7.83 | 2.84 | 7.83 | 3.79 | 1.03 (N10) | 61.6 | 53.4, 0.55, 7.69, -1.28 | | 75 |
+
+The rows settling (40 ns), settle_slot (12 ns) and shifter_delay (3 ns) are met at every point on the schematic, at worst by 10.07 ns (ss_hot, 3.0 V) and 2.16 ns (sf_hot, 3.0 V). signoff also runs tt, ss_hot and ff_cold at their own supplies for the prediction row: tt at 3.3 V settles in 8.44 ns, where sizing/dac.json has no prediction, so settling_prediction has no figure there. The row is unmet at the other two points (99 % and 215 %) and is listed in signoff/pending.
+
+The MSB step is the slowest at every point. At tt and 3.3 V its top plate overshoots by about 14 LSB and returns with a time constant of about 1.7 ns. This tail comes from the comparator load: in a run of the first conversion with 30 fF per side in place of the comparator, the MSB step settled in 2.4 ns, the reset step in 1.0 ns and bit 10 in 2.3 ns. The reset step at ff_hot 3.6 V took 8.32 ns in the first conversion and 3.15 ns in the second, because a slow tail of about 0.5 LSB leaves the band in one and stays just inside it in the other.
+
+### Checks of the measurement
+
+tests/test_dacsettle.py runs the post on synthetic runs in tests/cases/dacsettle (written by make_dacsettle_cases.py there) with every failure above, a step just past 12 ns and one just under, and a slow step first and last in its pair. A single pole of step V and time constant tau reads tau ln(V / 0.5 LSB) to within 2 %. One real settle time is held against a hand calculation: the MSB's VREFP switch (32/0.5 um) at tt and 3.3 V, turned on into its capacitor in series with the rest of the top plate in ngspice, settles in 0.555 ns, against 0.458 ns from the table's on-resistance at its operating point (322 Ohm) times the 205 fF that it sees (a time constant of 66 ps on a 534 mV step). The test allows a ratio from 0.75 to 1.33, so a factor of 2 fails. ngspice reads 21 % slower: its tail decays with 72 ps against the 66 ps of the hand figure, and the switch starts with 1.25 V across it, where it conducts less than its on-resistance gives.
+
+### Cost
+
+A point costs 65 to 120 CPU-s (85 on average), of which ngspice spends 5 to 13 s reading the netlist, against the 20 CPU-s of its allocation, and the 21 runs cost 29.9 CPU-minutes against 6. The cell's schematic holds 610 transistors and the comparator 69, all of them evaluated at every Newton iteration, and at tt and 3.3 V the run took 16,464 iterations (about 5 ms each) over 3,494 accepted time points for its 29 control edges. At reltol 1e-3 a point at tt cost 63 CPU-s, and device bypass saved about 5 %, so neither meets the allocation.
+
 ## SAR and EF control
 
 rtl/sar_ef_ctrl.v is the SAR and EF control in one Verilog module on the 200 MHz clock. Its phase lengths are parameters, and the Makefile takes them from the timing of sizing/dac.json through `python -m jelsa.rtlparams`.
@@ -441,7 +513,8 @@ CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the 
 | faults, with the cost of running the benches eight at a time (the rest of `signoff run signoff/adc_core.toml`, 705 CPU-s in all) | 4 | | 2.6 | 5 |
 | signoff csa | 1 | 2.1 | under 0.1 | 3 for the CSA benches, not built yet |
 | comparator_noise, static case at each corner's own supply, 300 decisions | 9 | 240 (215 to 263) | 36.0 | 40 (4.5 a corner) |
-| dac_settle, shaping and kickback, conversion, ef_carry | not built yet | | | 6, 3, 15 and 5 |
+| dac_settle on the schematic of dac (see DAC settling bench) | 21 | 85 (65 to 120) | 29.9 | 6 |
+| shaping and kickback, conversion, ef_carry | not built yet | | | 3, 15 and 5 |
 | whole .ci/run | | | 61.3 | about 104 at full coverage |
 
 At commit e100534 the three comparator benches without the static case cost 8.9 CPU-minutes, against the 10 that they may take. A decision-time run holds 8 search transients of 75 ns and a timing run of 555 ns. The timing runs cost 9.5 to 16.8 CPU-s per simulated microsecond (figure cpu_s_per_us of the same runs), where the full rc netlist cost 48 to 51 at a fixed 50 ps step and the reduced one 19 to 25 (see Comparator extraction). The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest static case and the fault builds) is about 8 minutes. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above (802 CPU-s), because it first repeats the clean runs that the faults are judged against.
