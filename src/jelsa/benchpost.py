@@ -222,15 +222,18 @@ def timing_cost(text, wave):
     return seconds, iterations, span_us
 
 
-def read_wave(path):
+def read_wave(path, required=WAVE_COLUMNS):
     """Columns of a wrdata file written with one time scale and a header of vector names."""
-    lines = [line for line in Path(path).read_text().split("\n") if line.strip()]
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"{path} is missing")
+    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
     if not lines:
         raise BenchError(f"{path} is empty")
     names = lines[0].split()
-    missing = [name for name in WAVE_COLUMNS if name not in names]
+    missing = [name for name in ("time", *required) if name not in names]
     if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
+        raise BenchError(f"{path} has no column {', '.join(dict.fromkeys(missing))}")
     columns = {name: [] for name in names}
     for row, line in enumerate(lines[1:], 2):
         words = line.split()

@@ -9,6 +9,7 @@ import re
 import sys
 from pathlib import Path
 
+from jelsa import benchpost
 from jelsa.benchpost import (NUMBER, BenchError, crossings, error_pct, first_crossing, log_words, number,
                              value_at)
 
@@ -21,31 +22,6 @@ BAND_LSB = 0.5
 SETTLED_LSB = 0.1
 HOLD_READ_NS = 10.0
 STEP_TOLERANCE = 0.25
-
-
-def read_wave(path, required):
-    """Columns of a wrdata file written with one time scale and a header of vector names."""
-    path = Path(path)
-    if not path.is_file():
-        raise BenchError(f"{path} is missing")
-    lines = [line for line in path.read_text(errors="replace").split("\n") if line.strip()]
-    if not lines:
-        raise BenchError(f"{path} is empty")
-    names = lines[0].split()
-    missing = [name for name in ("time", *required) if name not in names]
-    if missing:
-        raise BenchError(f"{path} has no column {', '.join(missing)}")
-    columns = {name: [] for name in names}
-    for row, line in enumerate(lines[1:], 2):
-        words = line.split()
-        if len(words) != len(names) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise BenchError(f"{path}:{row}: expected {len(names)} numbers, read '{line.strip()[:60]}'")
-        for name, word in zip(names, words):
-            columns[name].append(float(word))
-    times = columns["time"]
-    if len(times) < 2 or any(later <= earlier for earlier, later in zip(times, times[1:])):
-        raise BenchError(f"{path}: the time column does not rise row by row")
-    return columns
 
 
 def piece(times, values, start, end):
@@ -255,7 +231,7 @@ def run(arguments):
     start, end = (value * 1e-9 for value in one_line(text, "dac_settle_conversion", 2))
     required = ["top", *(f"i_{pin}" for pin in CURRENTS), *(case[1] for case in cases),
                 *(name for pair in pairs for name in pair)]
-    wave = read_wave(folder / arguments.wave, required)
+    wave = benchpost.read_wave(folder / arguments.wave, required)
 
     # Time every case and take the worst
     timed = time_cases(wave, cases, lsb, vddl)

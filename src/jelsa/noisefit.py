@@ -10,6 +10,7 @@ from pathlib import Path
 import numpy
 from scipy import optimize, stats
 
+from jelsa import benchpost
 from jelsa.benchpost import crossings, first_crossing
 
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -90,25 +91,12 @@ def sigma_error(levels, totals, trip, sigma):
 
 
 def read_wave(path):
-    """Columns of a wrdata file written with one time scale and a header of vector names."""
-    lines = Path(path).read_text(errors="replace").split("\n")
-    numbered = [(number, line) for number, line in enumerate(lines, 1) if line.strip()]
-    if not numbered:
-        raise FitError(f"{path} is empty")
-    names = numbered[0][1].split()
-    missing = [name for name in STATIC_COLUMNS if name not in names]
-    if missing:
-        raise FitError(f"{path} has no column {', '.join(missing)}")
-
-    # Read the rows under the header
-    rows = []
-    for number, line in numbered[1:]:
-        words = line.split()
-        if len(words) != len(names) or not all(re.fullmatch(NUMBER, word) for word in words):
-            raise FitError(f"{path}:{number}: expected {len(names)} numbers, read '{line.strip()[:60]}'")
-        rows.append([float(word) for word in words])
-    table = numpy.array(rows, dtype=float).reshape(len(rows), len(names))
-    return {name: table[:, index] for index, name in enumerate(names)}
+    """Columns of the static case's wrdata file as arrays."""
+    try:
+        columns = benchpost.read_wave(path, STATIC_COLUMNS)
+    except (benchpost.BenchError, OSError) as error:
+        raise FitError(str(error)) from None
+    return {name: numpy.array(values, dtype=float) for name, values in columns.items()}
 
 
 def window_decisions(wave, vdda, vddl):

@@ -422,13 +422,15 @@ The rows settling (40 ns), settle_slot (12 ns) and shifter_delay (3 ns) are met 
 
 The MSB step is the slowest at every point. At tt and 3.3 V its top plate overshoots by about 14 LSB and returns with a time constant of about 1.7 ns. This tail comes from the comparator load: in a run of the first conversion with 30 fF per side in place of the comparator, the MSB step settled in 2.4 ns, the reset step in 1.0 ns and bit 10 in 2.3 ns. The reset step at ff_hot 3.6 V took 8.32 ns in the first conversion and 3.15 ns in the second, because a slow tail of about 0.5 LSB leaves the band in one and stays just inside it in the other.
 
+Note that asserting P in this cell raises TOPP - TOPN, while the control asserts P after a high decision of OUTP, that is after a positive residue. With INP on TOPP a conversion would then diverge, so the core must swap the comparator's inputs or the cell its references before the conversion bench. The bench follows the cell as drawn, and its sign check (`POLARITY` in xschem/gen_dac_benches.py) must change with it.
+
 ### Checks of the measurement
 
 tests/test_dacsettle.py runs the post on synthetic runs in tests/cases/dacsettle (written by make_dacsettle_cases.py there) with every failure above, a step just past 12 ns and one just under, and a slow step first and last in its pair. A single pole of step V and time constant tau reads tau ln(V / 0.5 LSB) to within 2 %. One real settle time is held against a hand calculation: the MSB's VREFP switch (32/0.5 um) at tt and 3.3 V, turned on into its capacitor in series with the rest of the top plate in ngspice, settles in 0.555 ns, against 0.458 ns from the table's on-resistance at its operating point (322 Ohm) times the 205 fF that it sees (a time constant of 66 ps on a 534 mV step). The test allows a ratio from 0.75 to 1.33, so a factor of 2 fails. ngspice reads 21 % slower: its tail decays with 72 ps against the 66 ps of the hand figure, and the switch starts with 1.25 V across it, where it conducts less than its on-resistance gives.
 
 ### Cost
 
-A point costs 65 to 120 CPU-s (85 on average), of which ngspice spends 5 to 13 s reading the netlist, against the 20 CPU-s of its allocation, and the 21 runs cost 29.9 CPU-minutes against 6. The cell's schematic holds 610 transistors and the comparator 69, all of them evaluated at every Newton iteration, and at tt and 3.3 V the run took 16,464 iterations (about 5 ms each) over 3,494 accepted time points for its 29 control edges. At reltol 1e-3 a point at tt cost 63 CPU-s, and device bypass saved about 5 %, so neither meets the allocation.
+A point costs 65 to 120 CPU-s (85 on average), of which ngspice spends 5 to 13 s reading the netlist, against the 20 CPU-s of its allocation, and the 21 runs cost 29.9 CPU-minutes against 6. The cell's schematic holds 610 transistors and the comparator 69, all of them evaluated at every Newton iteration, and at tt and 3.3 V the run took 16,464 iterations (about 5 ms each) over 3,494 accepted time points for its 29 control edges. At reltol 1e-3 a point at tt cost 63 CPU-s, and device bypass saved about 5 %, so neither meets the allocation. A `signoff run signoff/adc_core.toml --only lock,spec -j 4` of the same tree gave the same figures to every digit, at 78 to 107 CPU-s a point with four runs sharing the cores (32.2 CPU-minutes in all), and ended with spec OPEN.
 
 ## SAR and EF control
 
@@ -515,8 +517,10 @@ CI must end within 60 minutes on a 2-core machine as well as on 8 cores, so the 
 | comparator_noise, static case at each corner's own supply, 300 decisions | 9 | 240 (215 to 263) | 36.0 | 40 (4.5 a corner) |
 | dac_settle on the schematic of dac (see DAC settling bench) | 21 | 85 (65 to 120) | 29.9 | 6 |
 | shaping and kickback, conversion, ef_carry | not built yet | | | 3, 15 and 5 |
-| whole .ci/run | | | 61.3 | about 104 at full coverage |
+| whole .ci/run | | | 106.1 | about 104 at full coverage |
 
 At commit e100534 the three comparator benches without the static case cost 8.9 CPU-minutes, against the 10 that they may take. A decision-time run holds 8 search transients of 75 ns and a timing run of 555 ns. The timing runs cost 9.5 to 16.8 CPU-s per simulated microsecond (figure cpu_s_per_us of the same runs), where the full rc netlist cost 48 to 51 at a fixed 50 ps step and the reduced one 19 to 25 (see Comparator extraction). The serial path (the tables on 2 cores, about 2.5 minutes, then the netlists, layout and extraction, pytest, the Icarus testbench, the shaping check, the longest static case and the fault builds) is about 8 minutes. The build of the pair fault runs `make all` again, which loads the tables from the cache, and the guard-ring faults build the layout alone. Note that `signoff run --only faults` alone costs much more than the faults row above (802 CPU-s), because it first repeats the clean runs that the faults are judged against.
 
-The two comparator_noise rows and the whole-run row come from `.ci/run` on a clean clone of commit 2e59d33 with an empty HOME, under `/usr/bin/time`, while other work shared the 8-core machine. They take the `noise_cpu_s` and `static_cpu_s` figures that `jelsa.noisebench` prints (the CPU time of each ngspice run). The whole run took 61.3 CPU-minutes and 16.2 minutes. The static case cost 215 to 263 CPU-s a corner, against the 270 of its allocation, and 171 to 215 CPU-s in a `signoff sim` run of the same benches on a less loaded machine. The trip-point search takes about 15 CPU-s of it and the 300 decisions (10.5 us of simulated time) the rest. The serial path plus half the CPU-minutes is about 39 minutes on 2 cores, within the 45-minute rule.
+The two comparator_noise rows and the whole-run row come from `.ci/run` on a clean clone of commit 2e59d33 with an empty HOME, under `/usr/bin/time`, while other work shared the 8-core machine. They take the `noise_cpu_s` and `static_cpu_s` figures that `jelsa.noisebench` prints (the CPU time of each ngspice run). That run took 61.3 CPU-minutes and 16.2 minutes in all, before the DAC's bench. The static case cost 215 to 263 CPU-s a corner, against the 270 of its allocation, and 171 to 215 CPU-s in a `signoff sim` run of the same benches on a less loaded machine. The trip-point search takes about 15 CPU-s of it and the 300 decisions (10.5 us of simulated time) the rest. The whole-run row comes from `.ci/run` on a clean clone of commit c614fb3, with the DAC's schematic and dac_settle, under `/usr/bin/time` while another signoff run shared the machine for part of it: 106.1 CPU-minutes and 21.4 minutes on 8 cores. The serial path (about 9 minutes, with pytest at 155 s) plus half the rest gives about 50 minutes on 2 cores, over the 45-minute target and within the 60-minute limit. dac_settle's 30 CPU-minutes against its allocation of 6 are the excess, so its cost per point must come down before more benches join CI.
+
+The dac_settle row comes from `signoff sim signoff/adc_core.toml dac_settle -j 1` on a working tree based on commit 8f75540, one run at a time on the 8-core machine, and takes the cpu_s figure that `jelsa.dacsettle` prints (ngspice's CPU time for reading the netlist and for the analyses). It is about five times its allocation, as the section DAC settling bench explains.
