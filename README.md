@@ -4,7 +4,7 @@ jelsa-sizer sizes, draws and signs off two blocks of a radiation-sensor readout 
 
 ## Status
 
-The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, static noise, decision-time, memory, latch-start and sampling-charge rows at every corner on its reduced netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (pair_input_cap) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa size dac` sizes the split-capacitor DAC into sizing/dac.json, `jelsa model` runs the behavioural SAR ADC with EF MES on that sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The DAC cell, the rest of the analog core, the CSA and the commands `jelsa size comparator`, `jelsa size csa` and `jelsa check` are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
+The comparator cell is drawn, passes DRC, LVS and extraction, and meets its noise, static noise, decision-time, memory, latch-start and sampling-charge rows at every corner on its reduced netlist with wire resistance. Nothing is signed off yet: the verdict is SIGNOFF OPEN, and one comparator row (pair_input_cap) is unmet and listed. The cell contains the CLKC and SAMPLE level shifters, the preamplifier, the latch with a delay starved from IBIAS, the two inverters that buffer each latch output, the NOR SR latch, the output stage and the guard rings. `jelsa tables` builds the gm/ID tables that the sizing commands will read. `jelsa size dac` sizes the split-capacitor DAC into sizing/dac.json, `jelsa model` runs the behavioural SAR ADC with EF MES on that sizing, and the SAR and EF control in Verilog passes its Icarus testbench against the model's codes. The DAC is drawn as an xschem hierarchy and meets its settling, settle-slot and shifter rows on the schematic (see DAC settling bench), while its layout, the rest of the analog core, the CSA and the commands `jelsa size comparator`, `jelsa size csa` and `jelsa check` are not built yet. signoff/pending lists every open item, and doc/design_review.rst gives the test that covers each design-review finding.
 
 ## Comparator figures
 
