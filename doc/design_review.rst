@@ -473,7 +473,7 @@ The tables' noise check has one listed miss (README, Listed misses). ``jelsa.noi
 DAC sizing, schematic and settling
 ----------------------------------
 
-The plan's review asked for the cases below on the DAC. `jelsa size dac` and the DAC's schematic and settling bench answer them at schematic level. The bench is not in CI yet because of its cost (README, DAC settling bench).
+The plan's review asked for the first three cases below on the DAC. `jelsa size dac` and the DAC's schematic and settling bench answer them at schematic level. The bench runs in CI at about five times its allocation (README, CI budget).
 
 .. list-table::
    :header-rows: 1
@@ -495,6 +495,10 @@ The plan's review asked for the cases below on the DAC. `jelsa size dac` and the
      - A one-plate C_S and bridge change their ratio to the units across the MIM corners, so the redundancy fell to 1.40 % and node S reached -24 mV.
      - C_S is 64 units and the bridge 2 units and a string of 8, and `jelsa size dac` checks both at the three MIM corners.
      - tests/test_sizedac.py. The committed sizing reads 3.46 %, 3.65 % and 3.81 % redundancy (sigma 0.18 % to 0.20 %) and node S from 0.021 V to 2.479 V.
+   * - PR7
+     - With VDDL at 0 V and VDDA up, every shifter output rises to VDDA and each bit shorts VREFP to VREFN.
+     - The README's DAC section says that VDDL must be up whenever VDDA and the references are.
+     - None (documents only).
 
 Review of the repairs
 ---------------------

@@ -424,6 +424,8 @@ The MSB step is the slowest at every point. At tt and 3.3 V its top plate oversh
 
 Note that asserting P in this cell raises TOPP - TOPN, while the control asserts P after a high decision of OUTP, that is after a positive residue. With INP on TOPP a conversion would then diverge, so the core must swap the comparator's inputs or the cell its references before the conversion bench. The bench follows the cell as drawn, and its sign check (`POLARITY` in xschem/gen_dac_benches.py) must change with it.
 
+VDDL must be up whenever VDDA and the references are, so bring it up with or before VDDA and remove it after them. With VDDL at 0 V no level shifter pulls either output down, and both rise to VDDA. Every bit then turns on its VREFP and its VREFN switch at once, which shorts VREFP to VREFN through the DAC.
+
 ### Checks of the measurement
 
 tests/test_dacsettle.py runs the post on synthetic runs in tests/cases/dacsettle (written by make_dacsettle_cases.py there) with every failure above, a step just past 12 ns and one just under, and a slow step first and last in its pair. A single pole of step V and time constant tau reads tau ln(V / 0.5 LSB) to within 2 %. One real settle time is held against a hand calculation: the MSB's VREFP switch (32/0.5 um) at tt and 3.3 V, turned on into its capacitor in series with the rest of the top plate in ngspice, settles in 0.555 ns, against 0.458 ns from the table's on-resistance at its operating point (322 Ohm) times the 205 fF that it sees (a time constant of 66 ps on a 534 mV step). The test allows a ratio from 0.75 to 1.33, so a factor of 2 fails. ngspice reads 21 % slower: its tail decays with 72 ps against the 66 ps of the hand figure, and the switch starts with 1.25 V across it, where it conducts less than its on-resistance gives.
